@@ -1,0 +1,47 @@
+# anknotchpulse build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
+         anp_sampler anp_strongarm anp_bias
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CAL_SO := build/cosim/anp_cal.so
+
+.PHONY: all netlists cosim tx test test-logic test-post clean
+
+all: netlists cosim
+
+# Netlist the leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Build the SAR logic for d_cosim
+cosim: $(CAL_SO)
+
+$(CAL_SO): rtl/anp_cal.sv rtl/anp_cal_cosim.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module anp_cal_cosim \
+	  $(abspath rtl/anp_cal_cosim.sv) $(abspath rtl/anp_cal.sv) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv build/cosim/.so $@
+
+# Run the whole transmitter at typical
+tx: all
+	signoff sim signoff/anknotchpulse.toml tx --corner tt
+
+test: all test-logic test-post
+
+test-logic:
+	bash tests/run_logic.sh
+
+test-post:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
