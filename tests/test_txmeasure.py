@@ -204,3 +204,28 @@ def test_command_on_a_written_file(tmp_path):
                              "--wave", str(path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "bits_ok = 8" in result.stdout
+
+
+# Trim code sweep
+
+def sweep_wave(best_real, slope=0.002, codes=32, start=2e-9, step=3e-9):
+    time = np.arange(0, start + codes * step + 1e-9, STEP)
+    vout = np.zeros_like(time)
+    for code in range(codes):
+        inside = (time >= start + code * step) & (time < start + (code + 1) * step)
+        vout[inside] = slope * (code - best_real) * np.sin(2 * math.pi * F_LO * time[inside])
+    return time, vout
+
+
+@pytest.mark.parametrize("best_real, expected", [(17.3, 17), (17.7, 18), (3.6, 4), (28.2, 28)])
+def test_code_sweep_finds_the_least_residual(best_real, expected):
+    time, vout = sweep_wave(best_real)
+    residual, best = txmeasure.code_sweep(time, vout, F_LO, 2e-9, 3e-9, 32)
+    assert best == expected
+    assert residual[best] == pytest.approx(0.002 * abs(expected - best_real), abs=1e-5)
+
+
+def test_code_sweep_too_short():
+    time, vout = sweep_wave(10.0, codes=20)
+    with pytest.raises(txmeasure.MeasureError, match="ends"):
+        txmeasure.code_sweep(time, vout, F_LO, 2e-9, 3e-9, 32)

@@ -257,3 +257,19 @@ def measure(wave, vdd, bits_expected=8):
     figures["bits_ok"] = good if len(sent) == bits_expected else min(good, bits_expected - 1)
     notes.append(f"mixer delay {delays[best] * 1e12:.0f} ps, pulse centre {offset * 1e9:.3f} ns after launch")
     return figures, notes
+
+
+# Trim code sweep
+
+def code_sweep(time, vout, f_lo, start, step, codes, settle=1.2e-9):
+    """Residual LO tone at the load for each code of a stepped sweep, and the code with the least."""
+    if start + codes * step > time[-1] + 1e-15:
+        raise MeasureError(f"the sweep needs {(start + codes * step) * 1e9:.1f} ns, "
+                           f"the waveform ends at {time[-1] * 1e9:.1f} ns")
+    residual = []
+    for code in range(codes):
+        window_start = start + code * step + settle
+        window_stop = start + (code + 1) * step
+        residual.append(tone_amplitude(time, vout, f_lo, window_start, window_stop))
+    residual = np.array(residual)
+    return residual, int(np.argmin(residual))
