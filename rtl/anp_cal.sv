@@ -1,4 +1,5 @@
 // Calibration and burst sequencer
+`timescale 1ns/1ps
 module anp_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -101,7 +102,7 @@ module anp_cal (
         mix_en  = radio_on;
         gen_en  = (state == DONE) && radio_on && (warm_count == 2'd2) && tx_en;
         hold_en = (state == STEP);
-        cmp_clk = (state == STEP) && phase[1];
+        cmp_clk = (state == STEP) && (phase == 2'd3);
         half    = (state == STEP);
         ready   = (state == DONE);
         code    = trial;

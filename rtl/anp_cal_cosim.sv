@@ -1,5 +1,6 @@
 // Calibration logic for d_cosim
 // Separate ports are reordered by the simulator, so the logic is seen through one packed vector each way.
+`timescale 1ns/1ps
 module anp_cal_cosim (
     input  logic [3:0]  din,
     output logic [11:0] dout

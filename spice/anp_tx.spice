@@ -19,7 +19,8 @@ xmix vdd vss lf_p lf_n ind_p ind_n rf_p rf_n tail_a tail_b ib_mix mix_en anp_mix
 xdac vdd vss vddd code4 code3 code2 code1 code0 half tail_a tail_b ib_dac anp_trimdac
 
 * Sign detector on the primary
-xsd vdd vss vddd rf_p rf_n ind_p ind_n hold_en cmp_clk cmp anp_signdet
+* rf_n is sensed as the positive side, so cmp is high when the code is too high (tail_a heavy)
+xsd vdd vss vddd rf_n rf_p ind_p ind_n hold_en cmp_clk cmp anp_signdet
 
 * Estimated wire loads
 xwlfp lf_p vss cparasitic c=25f
