@@ -29,10 +29,10 @@ ren en_src vco_en 50
 
 * load with the mixer quad gates, sources held near 0.65 V
 vquad quad_s 0 {vdd-0.55}
-xq1 vdd_load ind_p quad_s 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xq2 vdd_load ind_p quad_s 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xq3 vdd_load ind_n quad_s 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xq4 vdd_load ind_n quad_s 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xq1 vdd_load ind_p quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
+xq2 vdd_load ind_p quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
+xq3 vdd_load ind_n quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
+xq4 vdd_load ind_n quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
 
 * load with the sampler switch gates
 vsamp samp 0 0.5
@@ -40,10 +40,10 @@ rs1 samp sw1 1k
 rs2 samp sw2 1k
 rs3 samp sw3 1k
 rs4 samp sw4 1k
-xs1 sw1 ind_p sw1 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs2 sw2 ind_p sw2 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs3 sw3 ind_n sw3 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs4 sw4 ind_n sw4 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xs1 sw1 ind_p sw1 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xs2 sw2 ind_p sw2 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xs3 sw3 ind_n sw3 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xs4 sw4 ind_n sw4 0 sg13_lv_nmos w=8u l=0.13u ng=4
 
 * add the wiring
 cwire_p ind_p 0 20f
