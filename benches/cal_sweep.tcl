@@ -59,7 +59,7 @@ set includes [join [list \
     "vdata data 0 0" \
     "vpw1 pw1 0 {vddd}" \
     "vpw0 pw0 0 0" \
-    "vtune tune_src 0 0.6" \
+    "vtune tune_src 0 0.7" \
     "rtune tune_src vtune 1k" \
     "xtank ind_p ind_n vdd bench_tank" \
     "xout rf_p rf_n vdd ant_p ant_n bench_output"] "\n"]

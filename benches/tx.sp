@@ -26,7 +26,7 @@ vpw0 pw0 0 0
 * Tuning voltage through its filter resistance
 vtune tune_src 0 {vtune_v}
 rtune tune_src vtune 1k
-.param vtune_v=0.6
+.param vtune_v=0.7
 
 * Transmitter with its tank inductor, output autotransformer and antenna
 xtx vdd 0 vddd clk data rst_n tx_en pw1 pw0 vtune ind_p ind_n rf_p rf_n

@@ -1,0 +1,15 @@
+* anp_signdet sign detector
+
+.subckt anp_signdet vdd vss vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp
+
+* sampler onto the hold capacitors
+xsampler vdd vss rf_p rf_n lo_p lo_n hold_en hold_p hold_n anp_sampler
+
+* comparator, cmp high when hold_p is above hold_n
+xcompare vddd vss hold_p hold_n cmp_clk cmp anp_strongarm
+
+* hold nets between the two cells
+xwire_p hold_p vss cparasitic c=10f
+xwire_n hold_n vss cparasitic c=10f
+
+.ends anp_signdet
