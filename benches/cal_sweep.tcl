@@ -35,12 +35,18 @@ proc run_ngspice {dir deck} {
     set handle [open $dir/[file rootname $deck].log]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^(Error|.*[Tt]imestep too small).*$} $log line]} {
+    if {[regexp -line {^(Error|.*[Tt]imestep too small|.*[Cc]annot open|.*failed to load).*$} $log line]} {
         puts stderr "cal_sweep: $deck: $line"
         exit 1
     }
     return $log
 }
+
+# Copy the transmitter level with the project's root in its d_cosim path
+set handle [open $root/spice/anp_tx.spice]
+set text [string map [list {$ROOT} $root] [read $handle]]
+close $handle
+write_file $dir/anp_tx.spice $text
 
 # Common part of both decks
 set includes [join [list \
@@ -48,7 +54,7 @@ set includes [join [list \
     ".include $netlist" \
     ".include $root/spice/anp_pulsegen.spice" \
     ".include $root/spice/anp_signdet.spice" \
-    ".include $root/spice/anp_tx.spice" \
+    ".include $dir/anp_tx.spice" \
     ".include $root/benches/models/tank.spice" \
     ".include $root/benches/models/output.spice" \
     ".option method=gear reltol=1e-4" \

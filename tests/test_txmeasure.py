@@ -229,3 +229,30 @@ def test_code_sweep_too_short():
     time, vout = sweep_wave(10.0, codes=20)
     with pytest.raises(txmeasure.MeasureError, match="ends"):
         txmeasure.code_sweep(time, vout, F_LO, 2e-9, 3e-9, 32)
+
+
+# Sensing angle
+
+@pytest.mark.parametrize("trim_deg, sense_deg, expected", [(30, 10, 20), (10, 30, -20), (100, -70, -10), (0, 0, 0)])
+def test_sensing_angle(trim_deg, sense_deg, expected):
+    gain = 0.7
+    sense = gain * complex(math.cos(math.radians(sense_deg)), math.sin(math.radians(sense_deg)))
+    trim = 0.004 * complex(math.cos(math.radians(trim_deg)), math.sin(math.radians(trim_deg)))
+    injections = [0.003 + 0.001j, -0.0005 + 0.002j]
+    responses = [(value * sense.conjugate()).real for value in injections]
+    angle, found = txmeasure.sensing_angle(trim, injections, responses)
+    assert angle == pytest.approx(expected, abs=0.01)
+    assert abs(found) == pytest.approx(gain, rel=1e-6)
+
+
+def test_sensing_angle_parallel_injections():
+    with pytest.raises(txmeasure.MeasureError, match="parallel"):
+        txmeasure.sensing_angle(0.001, [0.001 + 0.001j, 0.002 + 0.002j], [0.1, 0.2])
+
+
+def test_tone_phasor_phase():
+    time = np.arange(0, 10e-9, STEP)
+    value = 0.01 * np.cos(2 * math.pi * F_LO * time - 0.5)
+    phasor = txmeasure.tone_phasor(time, value, F_LO, 1e-9, 9e-9)
+    assert abs(phasor) == pytest.approx(0.01, rel=0.01)
+    assert np.angle(phasor) == pytest.approx(-0.5, abs=0.01)

@@ -273,3 +273,31 @@ def code_sweep(time, vout, f_lo, start, step, codes, settle=1.2e-9):
         residual.append(tone_amplitude(time, vout, f_lo, window_start, window_stop))
     residual = np.array(residual)
     return residual, int(np.argmin(residual))
+
+
+# Sensing angle
+
+def tone_phasor(time, value, frequency, start, stop, step=1e-12):
+    """Complex amplitude of one tone over a whole number of its cycles within [start, stop]."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 4:
+        raise MeasureError("the window holds fewer than four LO cycles")
+    grid, values = resample(time, value, start, start + cycles / frequency, step)
+    return 2.0 * np.mean(values * np.exp(-2j * math.pi * frequency * grid))
+
+
+def sensing_angle(trim_step, injections, responses):
+    """Angle in degrees between a trim step and the detector's sensing direction.
+
+    trim_step is the complex change of the residual for a code step. injections are two complex
+    changes of the residual from known injections, and responses the detector's DC changes for
+    them. The angle is folded into -90 to 90 degrees, since the SAR's sign is set by wiring.
+    """
+    matrix = np.array([[value.real, value.imag] for value in injections])
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** 2:
+        raise MeasureError("the two injections are parallel, so the sensing direction is undefined")
+    real, imag = np.linalg.solve(matrix, np.array(responses, dtype=float))
+    sense = complex(real, imag)
+    angle = math.degrees(np.angle(trim_step) - np.angle(sense))
+    angle = (angle + 90.0) % 180.0 - 90.0
+    return angle, sense

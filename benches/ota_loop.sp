@@ -1,0 +1,60 @@
+OTA loop gain bench
+
+.include $ROOT/spice/anp_pulsegen.spice
+
+* supplies and idle inputs
+vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+va a 0 0
+vb b 0 0
+vc c 0 0
+vdq dq 0 0
+
+* bias currents from ideal sources, standing in for anp_bias
+iib_shp vbias ib_shp 20u
+iib_push vbias ib_push 20u
+iib_ota vbias ib_ota 20u
+
+* output network and pulls, idle, with the estimated wire loads of anp_pulsegen
+xshaper vdd 0 a b c dq lf_p lf_n hold ib_shp ib_push anp_shaper
+xwire_lfp lf_p 0 cparasitic c=10f
+xwire_lfn lf_n 0 cparasitic c=10f
+xwire_hold hold 0 cparasitic c=5f
+
+* the loop is opened for AC only: the inductor closes it at DC, the capacitor injects
+xota vdd 0 fb hold ib_ota anp_ota
+lbreak hold fb 1g
+cinj fb inj 1
+vinj inj 0 dc 0 ac 1
+
+* mixer transconductors with their degeneration resistor and the wire to them
+vdrain drain 0 0.65
+xmixp drain lf_p src_p 0 sg13_lv_nmos w=64u l=0.13u ng=16
+imixp src_p 0 1.6m
+xmixn drain lf_n src_n 0 sg13_lv_nmos w=64u l=0.13u ng=16
+imixn src_n 0 1.6m
+xdeg src_p src_n 0 rppd w=4u l=2.6u b=0
+cwp lf_p 0 25f
+cwn lf_n 0 25f
+
+.control
+ac dec 40 100 10g
+let loop = -v(hold)/v(fb)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let dc_gain = loop_db[0]
+let ugf = 1e30
+let ph = 1e30
+meas ac ugf when loop_db=0 fall=1
+meas ac ph find loop_ph at=$&ugf
+if ugf > 1e29 | ph > 1e29
+  echo ota_loop: loop gain never crosses 0 dB, no figures printed
+else
+  let pm = 180 + ph
+  let ugf_mhz = ugf/1e6
+  echo phase_margin_deg = $&pm
+  echo ugf_mhz = $&ugf_mhz
+  echo dc_gain_db = $&dc_gain
+end
+.endc
+.end

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Monocycle generator figures"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import txmeasure  # noqa: E402
+from txmeasure import MeasureError  # noqa: E402
+
+COLUMNS = ("time", "lf", "clk", "data", "gen_en")
+F_LO = 5.3e9
+PERIOD = 2e-9
+STEP = 1e-12
+
+
+def load_waveform(path):
+    """Read the bench's wrdata file into a dict of arrays, one per column."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except FileNotFoundError:
+        raise MeasureError(f"waveform file {path} is missing") from None
+    except ValueError as error:
+        raise MeasureError(f"waveform file {path} has a line that is not numbers: {error}") from None
+    if not header:
+        raise MeasureError(f"waveform file {path} is empty")
+
+    # wrdata writes the scale once, then one column per vector
+    names = ["time"] + header[1:]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"waveform file {path} lacks the columns {', '.join(missing)}")
+    if rows.shape[0] < 100 or rows.shape[1] != len(names):
+        raise MeasureError(f"waveform file {path} has {rows.shape[0]} rows of {rows.shape[1]} columns, "
+                           f"expected at least 100 rows of {len(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"waveform file {path} holds a value that is not finite")
+    wave = {name: rows[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise MeasureError(f"waveform file {path} has a time column that does not increase")
+    return wave
+
+
+def window_integrals(time, value, start, stop):
+    """Net and absolute integrals of value over [start, stop]."""
+    grid, values = txmeasure.resample(time, value, start, stop, STEP)
+    return float(np.sum(values) * STEP), float(np.sum(np.abs(values)) * STEP)
+
+
+def first_lobe(time, lf, launch, span=1.5e-9):
+    """Sign and height of the first and second lobes after a launch, or None when no pulse is there."""
+    inside = (time >= launch) & (time <= launch + span)
+    window = lf[inside]
+    if window.size < 5:
+        raise MeasureError(f"too few samples after the launch at {launch * 1e9:.2f} ns")
+    largest = np.max(np.abs(window))
+    first = np.nonzero(np.abs(window) > 0.5 * largest)[0][0]
+    return (1 if window[first] > 0 else -1), float(np.max(window)), float(-np.min(window))
+
+
+def measure(wave, vdd, bits_expected=None):
+    """Figures of one burst: worst null, worst window net area, smallest lobe and good bits."""
+    time = wave["time"]
+    threshold = vdd / 2.0
+    sent = txmeasure.launches(wave, threshold)
+    if not sent:
+        raise MeasureError("no pulse was launched: gen_en never high at a rising clk edge")
+    if bits_expected is not None and len(sent) != bits_expected:
+        raise MeasureError(f"{len(sent)} launches found, the bench sends {bits_expected}")
+    first_launch = sent[0][1]
+    last_launch = sent[-1][1]
+    if last_launch + 3e-9 > time[-1]:
+        raise MeasureError("the waveform ends before the last pulse has died away")
+    if first_launch - 4e-9 < time[0]:
+        raise MeasureError("the waveform has no idle time before the first launch")
+
+    # Subtract the idle offset, which calibration trims out with the LO feed-through
+    idle = (time >= first_launch - 4e-9) & (time <= first_launch - 0.5e-9)
+    lf = wave["lf"] - float(np.mean(wave["lf"][idle]))
+
+    # Up-convert with an ideal LO and centre each window on the burst's energy
+    rf = lf * np.cos(2 * math.pi * F_LO * time)
+    offsets = [txmeasure.pulse_centre(time, rf, launch) - launch for _, launch, _ in sent]
+    offset = float(np.median(offsets))
+
+    figures = {}
+    notes = []
+    depths, areas, lobes, peaks = [], [], [], []
+    good = 0
+    largest = max(float(np.max(np.abs(lf[(time >= launch) & (time <= launch + 1.5e-9)])))
+                  for _, launch, _ in sent)
+    for index, (_, launch, bit) in enumerate(sent):
+        start = launch + offset - PERIOD / 2
+
+        # Null depth of lf times the LO, as the transmitter measures it
+        frequency, magnitude = txmeasure.single_period_spectrum(time, rf, start, period=PERIOD, step=STEP)
+        depth = txmeasure.null_depth_db(frequency, magnitude, F_LO)
+
+        # Net area in the window, neighbours' tails included, against one lobe
+        net, absolute = window_integrals(time, lf, start, start + PERIOD)
+        area = 100.0 * abs(net) / (absolute / 2.0)
+
+        # Polarity and lobe heights
+        sign, positive, negative = first_lobe(time, lf, launch)
+        lobe = min(positive, negative)
+        present = max(positive, negative) > 0.5 * largest
+        ok = present and sign == (1 if bit else -1) and lobe > 0.25 * largest
+        good += int(ok)
+
+        # Baseband spectral peak
+        frequency, magnitude = txmeasure.single_period_spectrum(time, lf, start, period=PERIOD, step=STEP)
+        peak = float(frequency[np.argmax(magnitude)])
+
+        depths.append(depth)
+        areas.append(area)
+        lobes.append(lobe)
+        peaks.append(peak)
+        notes.append(f"pulse {index + 1} (bit {bit}): null {depth:.2f} dB, net area {area:.2f} %, "
+                     f"lobes +{positive * 1e3:.1f} -{negative * 1e3:.1f} mV, peak {peak / 1e6:.0f} MHz, "
+                     f"{'ok' if ok else 'wrong'}")
+
+    # Tail of the last pulse where the next window would begin
+    tail_time = last_launch + offset + PERIOD / 2
+    tail = abs(float(txmeasure.sample_at(time, lf, tail_time)))
+
+    figures["null_lf_db"] = min(depths)
+    figures["area_pct"] = max(areas)
+    figures["lobe_mv"] = min(lobes) * 1e3
+    figures["bits_ok"] = good
+    figures["peak_mhz"] = float(np.median(peaks)) / 1e6
+    figures["tail_pct"] = 100.0 * tail / largest
+    notes.append(f"windows start {(offset - PERIOD / 2) * 1e9:.3f} ns after each launch")
+    return figures, notes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wave", help="waveform file (default: pulsegen_wave.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--bits", type=int, default=8, help="launches the bench sends")
+    args = parser.parse_args()
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.wave or os.path.join(folder, "pulsegen_wave.txt")
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if vdd != vdd:
+        print("pulsegen_post: no supply voltage given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+
+    # Measure
+    print(f"pulsegen_post: reading {path}")
+    try:
+        wave = load_waveform(path)
+        figures, notes = measure(wave, vdd, args.bits)
+    except MeasureError as error:
+        print(f"pulsegen_post: {error}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(f"  {line}")
+    for name in ("null_lf_db", "area_pct", "lobe_mv", "bits_ok", "peak_mhz", "tail_pct"):
+        print(f"{name} = {figures[name]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+Design notes
+============
+
+These notes record where the design departs from its architecture plan, and each design
+failure met on the way with its cause and fix. Figures come from the schematic at the typical
+corner unless a note says otherwise, and each names the run that made it.
+
+Departures from the plan
+------------------------
+
+Mixer transconductor and quad sizes
+   The sg13_lv NMOS threshold is near 0.47 V at typical, higher than the plan assumed. The
+   transconductor pair is 64 um/0.13 um so that it carries 1.6 mA at a Vgs of about 0.6 V, which
+   leaves its tail node at 0.2 V (tx bench at tt). The quad devices are 32 um so that the quad's
+   common source stays near 0.6 V at an LO crossing. The VCO benches are loaded with these quad
+   gates.
+
+Mixer and VCO tail enables
+   Both blocks mirror their 20 uA bias input up to a 100 uA internal diode before the tail
+   mirror, because a 20 uA diode leaves the large tail gate creeping for several ns after an
+   enable edge. This costs about 0.1 mA in each block.
+
+VCO tail current and kick
+   The VCO tail is 2.0 mA (2.16 mA for the whole VCO), not 2.5 mA. With 0.8 nH per tank half the
+   loaded Rp is about 500 ohm, so 2 mA already gives 0.33 V per side and more current would exceed
+   the 0.35 V LO limit of the quad. The enable kick is a separate NMOS that pulls ind_p to vss
+   during the pre-charge pulse, with a dummy on ind_n. A kick through the tail gave only about
+   10 mV because the tail is barely on during the pulse.
+
+Shared bias compensation
+   anp_bias uses a 6 pF PMOS gate capacitor as its dominant pole. The loop's transconductance is
+   about 1.5 mS against poles near 20 MHz, and a 150 fF MIM capacitor did not stop it oscillating.
+
+Trim DAC half-unit
+   The half-unit is steered to tail_b while half is high and to tail_a otherwise, not dumped to
+   vdd. The tail difference then moves by one unit (half an LSB, since an LSB moves a unit from
+   one tail to the other), so the SAR rounds. A half-unit dumped to vdd moves the difference by
+   half a unit, a quarter of an LSB, and the code would be truncated towards the wrong side.
+
+Sign detector wiring
+   The sign detector senses rf_n as its positive side. With this wiring cmp is high when the
+   code is too high (tail_a heavy), which is the sense the SAR expects. The sign was found from a
+   run with the hold capacitors connected and the code stepped from 16 to 0 to 31 (hold difference
+   +1.5, +17 and -12 mV).
+
+Comparator timing
+   The comparator fires in the last clock cycle of each SAR step, 6 ns after the code changes,
+   because the hold capacitors settle with a time constant of about 1.4 to 3 ns.
+
+Hold switches and comparator latch
+   The sampler's hold switches are transmission gates, because a single NMOS at 0.6 V has only
+   about 0.2 V of overdrive. The StrongARM's outputs go through equal low-threshold inverters
+   into a NOR set-reset latch. A NAND pair loaded the two outputs differently depending on its
+   state, which gave a 5 mV systematic offset with hysteresis.
+
+Comparator input pair
+   The StrongARM input pair is 200 um/0.5 um (100 um2) with a narrow tail. A long-L pair was too
+   slow, and the higher gm/I cuts the share of latch mismatch that reaches the input.
+
+Design failures
+---------------
+
+Calibration ran the wrong way
+   The first whole-transmitter run calibrated to code 0 and left -24 dB of residual against
+   -45.9 dB at mid-code. The hold difference was positive at every code because the sampler's
+   sense was inverted against the SAR's. The sign detector's inputs were swapped at anp_tx
+   (see above), and the next run calibrated to code 17 with -53.9 dB.
+
+First burst short of a bit
+   The first tx deck sent its data one clock early and its burst held only 7 bits. The wake rule
+   sends the first bit on the fourth rising edge after tx_en is seen, so the data pattern and
+   the fall of tx_en were moved one period later.
+
+Bias start-up stuck part-way
+   The first start-up device was gated from the weak sense node, and the loop settled at 12 uA
+   with the start-up half on. A PMOS copy now flags a running loop and a PMOS start-up device
+   pulls up the M2 gate while it is off.
+
+Bias loop oscillated
+   The Vgs/R loop oscillated near 20 MHz with three poles. The 6 pF gate capacitor fixed it.
+
+VCO tank and kick
+   A 1.5 nH tank ran at 7 GHz and hit its voltage limit. The tank is 0.8 nH per half with
+   660 um of varactor. A kick through the tail gave a 7 ns wake. The separate kick device gives
+   1.15 ns.
+
+VCO pre-charge pulse width
+   The pulse was first 84 ps with too weak a driver, then 420 ps, which drove the tail gate to
+   vdd. Three inverters at L of 0.16 um and a proper driver give 205 ps at typical.
+
+Comparator first input pair
+   A 20 um/5 um pair did not resolve within 4 ns, and its internal nodes jumped about 1 V above
+   vddd at each edge. A wide, short pair and faster latch devices fixed it.
+
+Comparator offset first 1.63 mV
+   A 5 mV source in series with each gate showed that 0.39 of the NMOS latch's mismatch reached
+   the input. The narrow tail and the latch sizes brought the whole offset bench to 0.758 mV
+   sigma over 30 samples.
+
+ngspice comparisons in control blocks
+   In a ``let`` line, ngspice takes ``>`` as an output redirection, so a comparison silently wrote
+   a file instead. Every comparison in a control block uses ``gt``.
+
+d_cosim library name
+   ``ngspice vlnggen`` names its library after the first argument ending in ``.v``, so with
+   SystemVerilog sources it wrote ``.so``. The Makefile renames it to anp_cal.so.
