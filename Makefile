@@ -8,7 +8,13 @@ CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CAL_SO := build/cosim/anp_cal.so
 
-.PHONY: all netlists cosim tx test test-logic test-post clean
+TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
+
+.PHONY: all setup netlists cosim tx review test test-logic test-post clean
+
+# Install the Python packages the measurements import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 all: netlists cosim
 
@@ -31,11 +37,16 @@ $(CAL_SO): rtl/anp_cal.sv rtl/anp_cal_cosim.sv
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv build/cosim/.so $@
 
-# Run the whole transmitter at typical
-tx: all
-	signoff sim signoff/anknotchpulse.toml tx --corner tt
+# Run the whole transmitter at typical and plot its burst
+tx: setup all
+	signoff sim signoff/anknotchpulse.toml tx --corner tt --samples 0
+	$(PYTHON) benches/post/tx_post.py --wave $(TX_RUN)/tx_wave.txt --vdd 1.2 --plot build/tx_burst.png
 
-test: all test-logic test-post
+# Run the design review runs at typical
+review: setup all
+	signoff sim signoff/anknotchpulse.toml review --corner tt
+
+test: setup all test-logic test-post
 
 test-logic:
 	bash tests/run_logic.sh

@@ -15,6 +15,27 @@ Mixer transconductor and quad sizes
    common source stays near 0.6 V at an LO crossing. The VCO benches are loaded with these quad
    gates.
 
+Generator output network
+   The four 750 ohm rppd resistors on lf_p, lf_n and the two dump nodes all return to one node,
+   held by one OTA on 4 pF, instead of two nodes held by two OTAs. With 200 uA pulls, two separate
+   hold nodes would each take 105 fC per lobe, a triangle worth about 2.7 % of a lobe's area. The
+   shared node carries only the push less the pull. The second OTA's bias input now feeds the
+   push mirror. The smoothing time constant with the mixer's gates is about 0.11 ns, so the tail
+   of one pulse is under 0.6 % of its peak at the next window at every corner (pulsegen bench).
+
+Generator timing
+   Edge a is set by a pulse on the falling clock edge and reset by a pulse on the rising edge of
+   c, so a late fall of c cannot block the next set. The delay cells end in a NAND of the restored
+   ramp and the input, so b and c fall two gates after their input without waiting for the ramp
+   to recharge. The lobes last 0.50 ns at tt, 0.65 ns at slow and 0.43 ns at fast, shorter than
+   the plan's design point, so that a pulse and its reset fit in one 2 ns period at slow. The LF
+   peak is therefore 736 MHz at tt rather than 500 MHz.
+
+Generator lobe balance
+   The b prompt inverter is made larger on purpose (6 um/12 um): every ps it gains moves 2 ps from
+   lobe 1 to lobe 2, which cancels the remaining skew of the AOI gates. The balance still rests on
+   matched gate delays, so the worst window net area is 2.56 % at slow against the 2 % target.
+
 Mixer and VCO tail enables
    Both blocks mirror their 20 uA bias input up to a 100 uA internal diode before the tail
    mirror, because a 20 uA diode leaves the large tail gate creeping for several ns after an
@@ -60,6 +81,22 @@ Comparator input pair
 Design failures
 ---------------
 
+Generator lost every second launch at slow
+   At slow, edge c rose as the next set pulse arrived, and edge a stayed high, so the tx bench
+   sent 4 of 8 bits at slow. A fixed reset pulse alone was not enough, because the delay chain
+   then recovered one cell after another. The NAND output stage of the delay cell and shorter
+   ramps fixed it, and the next signoff run sent 8 of 8 bits at every corner.
+
+Generator tails reached the next period
+   The first generator smoothed its lobes with 2 kohm on the 64 um transconductor gates, so each
+   lobe rose for its whole length and the tail of lobe 2 reached into the next pulse's window. The
+   tx bench gave per-pulse nulls of 4 to 28 dB at tt, worst after a change of bit. 750 ohm with
+   200 uA pulls and the shared hold node brought every pulse to 30 dB or more at tt.
+
+Generator reset pulse too weak
+   A reset pulse of three inverters no longer flipped the launch latch once its NANDs were
+   enlarged, which stopped the generator at every corner. Five inverters fixed it.
+
 Calibration ran the wrong way
    The first whole-transmitter run calibrated to code 0 and left -24 dB of residual against
    -45.9 dB at mid-code. The hold difference was positive at every code because the sampler's
@@ -104,3 +141,12 @@ ngspice comparisons in control blocks
 d_cosim library name
    ``ngspice vlnggen`` names its library after the first argument ending in ``.v``, so with
    SystemVerilog sources it wrote ``.so``. The Makefile renames it to anp_cal.so.
+
+Run times
+---------
+
+One tx run at typical (95 ns of calibration, wake and burst, about 108 ns in all) takes 1 min 34 s
+to 1 min 53 s of CPU time on one thread of this machine (``signoff sim ... tx --corner tt
+--samples 0``). Most of the time goes to the 2 ps steps that the 5.3 GHz LO needs over the whole
+run. A whole ``signoff run`` took 5 min 0 s of wall time and 38 min 53 s of CPU time on 8 cores,
+of which the 13 tx runs (three corners and ten mismatch samples) are about 23 min.

@@ -1,0 +1,90 @@
+# anknotchpulse
+
+anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP SG13G2 at 1.2 V. A Gaussian monocycle of about 1.2 ns is multiplied by a 5.0 to 5.6 GHz LC VCO in a Gilbert mixer, so its spectrum has a null at f_LO that spares a co-located WLAN channel. At every power-up a sign detector, a 5-bit trim DAC and a SAR cancel the mixer's LO feed-through, which would otherwise fill the null.
+
+```
+ clk, data ─► monocycle generator ─lf_p/lf_n─► Gilbert mixer ─rf_p/rf_n─► autotransformer ─► antenna
+ pw[1:0]   ─►  (delay cells, shaper, OTA)        ▲    (two tails)   │        (bench)          (bench)
+                                                 │   tail_a/tail_b ◄── trim DAC ◄── code, half ──┐
+ vtune ─► LC VCO ─ind_p/ind_n (LO)───────────────┤                                               │
+          (tank inductor on the bench)           └────────► sign detector ── cmp ──► anp_cal (SAR)
+                                      rf_p/rf_n ──────────► (sampler, StrongARM) ◄── hold_en, cmp_clk
+ rst_n, tx_en ─────────────────────────────────────────────────────────────────────► anp_cal
+ anp_bias: one rppd-referenced current feeds the VCO, mixer tails, DAC unit, pulls and OTA
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/anknotchpulse.toml` on this tree, which simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Bits sent with the right polarity | 8 of 8 | 8 | 8 | 8 | tx |
+| Null depth, worst of the 8 pulses | at least 15 dB | 30.1 dB | 24.6 dB | 27.4 dB | tx |
+| Residual LO after calibration | at most -30 dB | -60.7 dB | -62.7 dB | -59.2 dB | tx |
+| Residual LO after calibration, 10 mismatch samples | at most -30 dB | -35.5 dB worst | | | tx |
+| Residual LO before calibration (mid-code) | reported | -51.6 dB | -54.3 dB | -51.3 dB | tx |
+| Calibrated code | | 15 | 15 | 15 | tx |
+| Swing at the 100 ohm load | at least 250 mVpp | 327 mVpp | 382 mVpp | 269 mVpp | tx |
+| Average power in a 500 Mpulse/s burst | at most 20 mW | 7.36 mW | | | tx |
+| Wake to within 1 dB | at most 5 ns | 1.16 ns | 1.99 ns | 1.25 ns | wake |
+| Tuning range, vtune 0.1 to 1.1 V | 5.0 to 5.6 GHz (tt), 5.2 to 5.4 GHz | 4.73 to 5.77 GHz | 4.83 to 5.91 GHz | 4.63 to 5.56 GHz | tuning |
+| Comparator offset sigma, 30 samples | at most 1 mV | 0.758 mV | | | offset |
+| OTA phase margin | at least 60 degrees | 104 | 119 | 102 | ota_loop |
+| Bias reference settling after a supply ramp | at most 1 us | 0.058 us | 0.067 us | 0.109 us | bias_start |
+| SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 1 LSB | 0 LSB | cal_sweep |
+
+The tx bench holds vtune at 0.7 V, which places f_LO at 5.32 GHz at tt, 5.68 GHz at slow and 4.93 GHz at fast. The residual and the null are judged on the schematic until the mixer and trim DAC are drawn and extracted. The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
+
+![Burst and single-period spectrum at tt](doc/tx_burst_tt.png)
+
+The plot shows the 8-bit burst at the antenna and the spectrum of its worst pulse, from the tx bench on the schematic at tt (`make tx`).
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built against the specification's locked limits in `signoff/anknotchpulse.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
+
+## Using the design
+
+You need ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
+
+| Command | What it does |
+|---|---|
+| `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 2 minutes) |
+| `make test` | Runs the calibration logic testbench in Icarus and the tests of the project's measurements |
+
+`make review` runs the design review's sampler-loading and sensing-angle runs at typical. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
+
+### Ports of anp_tx
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V RF and analog supply and ground (1.08 to 1.32 V) |
+| vddd | supply | 1.2 V supply of the comparator, the DAC drivers and the logic |
+| clk | input | 500 MHz reference clock for a 500 Mpulse/s burst |
+| data | input | Bit to send, latched on the rising clock edge. 1 gives a positive first lobe |
+| rst_n | input | Power-up reset, active low. It must stay low for at least 1 us after the supplies are valid and clk is running, so that the bias reference has settled before calibration. Its release starts calibration |
+| tx_en | input | Burst enable, sampled on rising clock edges like data. The first bit is the one latched on the fourth rising edge after tx_en is seen high, and the last bit is the one latched on the last rising edge with tx_en high |
+| pw[1:0] | input, static | Pulse width. Code 10 is the design point |
+| vtune | input, analog | VCO tuning voltage, 0.1 to 1.1 V |
+| ind_p, ind_n | analog | Tank inductor terminals, also the LO |
+| rf_p, rf_n | output, analog | Mixer output to the autotransformer primary, centre tap at vdd |
+| ready, code[4:0] | output | Calibration done, and the calibrated trim code |
+
+### Operation
+
+Releasing rst_n starts calibration. The logic turns on the VCO and the mixer, holds the generator idle and sets the code to 10000. After one settling period and one pre-calibration period, five SAR steps of 8 ns each decide the code from the most significant bit down. During each step the sampler demodulates the residual LO onto its hold capacitors, a half-unit of trim current is moved from tail_a to tail_b so that the code is rounded, and the StrongARM fires in the step's last clock cycle. The final code is then applied with the hold capacitors disconnected for one check period, and ready rises 64 ns after the release of rst_n.
+
+After ready, the VCO and the mixer follow tx_en. The generator stays idle for three clock cycles after they are enabled, so the first pulse meets a settled LO. Each bit is latched on a rising clock edge and its monocycle is launched from the next falling edge. After tx_en is seen low, the VCO and the mixer stay on for two more clock cycles so that the last pulse is sent whole.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf cells (xschem schematics, netlisted by `make netlists`) |
+| spice | Hand-written levels above them: anp_pulsegen, anp_signdet, anp_tx |
+| rtl | The calibration logic anp_cal in SystemVerilog and its d_cosim wrapper |
+| benches | ngspice decks, Tcl command benches, bench models and the Python measurements |
+| signoff | The sign-off configuration, the locked limits and the pending list |
+| tests | The logic testbench, the measurement tests and the planted faults |
+| doc | Design notes, the design review and the plots |
