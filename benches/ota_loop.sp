@@ -10,10 +10,13 @@ vb b 0 0
 vc c 0 0
 vdq dq 0 0
 
-* bias currents from ideal sources, standing in for anp_bias
-iib_shp vbias ib_shp 20u
-iib_push vbias ib_push 20u
-iib_ota vbias ib_ota 20u
+* shared bias, its unused outputs into diodes like the blocks' inputs
+xbias vbias 0 ib_dly1 ib_dly2 ib_shp ib_ota ib_push ib_vco ib_mix ib_dac anp_bias
+xload_dly1 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_dly2 ib_dly2 ib_dly2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * output network and pulls, idle, with the estimated wire loads of anp_pulsegen
 xshaper vdd 0 a b c dq lf_p lf_n hold ib_shp ib_push anp_shaper

@@ -9,13 +9,11 @@ vbias vbias 0 {vdd}
 vpw1 pw1 0 {vddd}
 vpw0 pw0 0 0
 
-* Ideal 20 uA sources stand in for anp_bias. They hang on their own supply, so idle_ua and
-* burst_ua count the vdd pin of the generator alone.
-iib_dly1 vbias ib_dly1 20u
-iib_dly2 vbias ib_dly2 20u
-iib_shp vbias ib_shp 20u
-iib_ota1 vbias ib_ota1 20u
-iib_ota2 vbias ib_ota2 20u
+* Shared bias on its own supply, so idle_ua and burst_ua count the generator's vdd pin alone
+xbias vbias 0 ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
+xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xload_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * clock from t = 0, rising at 1 ns + 2k ns, launching on the falling edges
 vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)

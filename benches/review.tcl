@@ -114,7 +114,7 @@ puts "sampler_loss_db = [expr {20.0 * log10($swing_disconnected / $swing_connect
 # Sensing angle: trim step, then in-phase and quadrature injections at rf
 # Each segment lasts 10 ns: code 8, code 24, code 24 with an in-phase current, code 24 with a
 # quadrature current. The injected currents are bench stimuli proportional to the LO.
-foreach {label vtune} {low 0.42 mid 0.7 high 0.98} {
+foreach {label vtune} {low 0.53 mid 0.7 high 0.93} {
     write_file $dir/angle_$label.sp "review: sensing angle at vtune $vtune
 $common
 vtune tune_src 0 $vtune

@@ -127,25 +127,31 @@ Figures of the review runs
      - Value
      - Run
    * - Lobe, differential peak (R1)
-     - 306.5 mV at tt, 267 mV at slow, 300.9 mV at fast
+     - 303.2 mV at tt, 276.9 mV at slow, 278.9 mV at fast
      - pulsegen bench, signoff sim at each corner
    * - Worst window net area (R1, C1)
-     - 1.67 % at tt, 2.56 % at slow, 1.82 % at fast
+     - 1.76 % at tt, 2.94 % at slow, 1.64 % at fast
      - pulsegen bench, signoff sim at each corner
    * - LF spectral peak (R1)
-     - 736 MHz at tt, 600 MHz at slow, 849 MHz at fast
+     - 731 MHz at tt, 609 MHz at slow, 805 MHz at fast
+     - pulsegen bench, signoff sim at each corner
+   * - Worst null of lf times an ideal LO (R1, C1)
+     - 31.6 dB at tt, 28.7 dB at slow, 27.4 dB at fast
      - pulsegen bench, signoff sim at each corner
    * - Swing loss with the sampler connected (R2)
      - 1.46 dB (274.6 against 324.9 mVpp)
      - review bench at tt
    * - Sensing angle (R2)
-     - 18.6 degrees at 4.72 GHz, 9.5 at 5.30 GHz, 5.3 at 5.72 GHz
-     - review bench at tt, vtune 0.2, 0.7 and 1.1 V
+     - 14.1 degrees at 4.98 GHz, 9.5 at 5.30 GHz, 6.4 at 5.61 GHz
+     - review bench at tt, vtune 0.53, 0.7 and 0.93 V
    * - SAR code against the best code (R3)
      - 15 and 15, 0 LSB
      - cal_sweep at tt
 
-The window net area at slow (2.56 %) is over the generator's own 2 % design target, while the
-null depth at slow still meets its row (see the README). The generator's LF peak sits above the
+The generator figures come from its bench with anp_bias feeding it. The window net area at slow
+(2.94 %) is over the generator's own 2 % design target, while the
+null depth at slow still meets its row (see the README). The sensing angle at 5.0 GHz is within
+1 degree of its 15 degree budget. The trim step seen by the detector agreed with the step predicted
+from the two injections within 0.6 % at each frequency, which checks the method. The generator's LF peak sits above the
 500 MHz design point because its lobes were shortened to fit the slow corner's longer delays.
 Both are on the pending list.
