@@ -5,8 +5,15 @@ vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vvss vss 0 0
 
-* The shared bias cell is not in this bench, so an ideal 20 uA source from vdd feeds ib_dac.
-ibias vdd ib_dac dc 20u
+* shared bias, its other outputs into diodes like the blocks' inputs
+xbias vdd vss ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
+xload1 ib_dly1 ib_dly1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload2 ib_dly2 ib_dly2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload3 ib_shp ib_shp vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload4 ib_ota1 ib_ota1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload5 ib_ota2 ib_ota2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload6 ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload7 ib_mix ib_mix vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * mixer tails held by the bench
 .param vtail=0.3
