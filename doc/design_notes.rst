@@ -142,6 +142,26 @@ d_cosim library name
    ``ngspice vlnggen`` names its library after the first argument ending in ``.v``, so with
    SystemVerilog sources it wrote ``.so``. The Makefile renames it to anp_cal.so.
 
+Open points
+-----------
+
+Sampler load after ready
+   With hold_en low the sampler still loads each side of the primary by about 73 fF and 1.46 kohm
+   at 5.3 GHz (an AC check with the LO frozen and one switch pair on), mostly the junction
+   capacitance of the transmission-gate hold switches seen through an on commutating switch. The
+   review bench measures 1.46 dB between the burst swing with the hold capacitors connected and
+   disconnected, but the swing with no sampler at all has not been measured.
+
+Bias loop stability
+   The Vgs/R loop of anp_bias is compensated by its 6 pF gate capacitor. A 1 ns supply step in a
+   scratch run showed about two damped cycles before it settled in 0.18 us. No small-signal loop
+   gain of this loop has been measured, because the loop has no break point outside the cell.
+
+Hold settling
+   The hold capacitors settle with a time constant of about 1.4 ns in the offset bench, and each
+   comparator clock edge kicks about 80 mV of common mode onto them. The 100 um2 input pair adds
+   about 1.5 pF per side, so 2 pF of hold does not fully swamp it.
+
 Run times
 ---------
 
