@@ -169,4 +169,6 @@ One tx run at typical (95 ns of calibration, wake and burst, about 108 ns in all
 to 1 min 53 s of CPU time on one thread of this machine (``signoff sim ... tx --corner tt
 --samples 0``). Most of the time goes to the 2 ps steps that the 5.3 GHz LO needs over the whole
 run. A whole ``signoff run`` took 5 min 0 s of wall time and 38 min 53 s of CPU time on 8 cores,
-of which the 13 tx runs (three corners and ten mismatch samples) are about 23 min.
+of which the 13 tx runs (three corners and ten mismatch samples) are about 23 min. The whole
+``.ci/run`` on a clean clone with an empty HOME (build, tests and ``signoff run``) took 343 s of
+wall time on 8 cores. On a 2-core machine the same CPU time would take roughly 20 to 25 minutes.

@@ -15,7 +15,7 @@ anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP S
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/anknotchpulse.toml` on this tree, which simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off.
+Every figure below comes from the schematic (no block is drawn yet), from the `signoff run signoff/anknotchpulse.toml` that `.ci/run` makes on this tree, which simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -30,7 +30,8 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | Wake to within 1 dB | at most 5 ns | 1.16 ns | 1.99 ns | 1.25 ns | wake |
 | Tuning range, vtune 0.1 to 1.1 V | 5.0 to 5.6 GHz (tt), 5.2 to 5.4 GHz | 4.73 to 5.77 GHz | 4.83 to 5.91 GHz | 4.63 to 5.56 GHz | tuning |
 | Comparator offset sigma, 30 samples | at most 1 mV | 0.758 mV | | | offset |
-| OTA phase margin | at least 60 degrees | 104 | 119 | 102 | ota_loop |
+| OTA phase margin | at least 60 degrees | 103 | 135 | 101 | ota_loop |
+| Generator null, lf times an ideal LO, worst pulse | at least 22 dB (own row) | 31.6 dB | 28.7 dB | 27.4 dB | pulsegen |
 | Bias reference settling after a supply ramp | at most 1 us | 0.058 us | 0.067 us | 0.109 us | bias_start |
 | SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 1 LSB | 0 LSB | cal_sweep |
 
