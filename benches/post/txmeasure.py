@@ -240,6 +240,8 @@ def measure(wave, vdd, bits_expected=8):
     figures["worst_index"] = int(np.argmin(depths))
 
     # Polarity of each pulse: generator lobe against the bit, RF pulse against lf times LO
+    # The RF sign is judged against one mixer delay and one sign for the whole burst, because the
+    # absolute phase at the load depends on the LO's phase and the output network.
     delays = np.arange(0.0, 400e-12, 5e-12)
     table = rf_correlations(wave, windows, delays)
     best = int(np.argmax(np.sum(np.abs(table), axis=0)))
