@@ -2,73 +2,18 @@
 # Trim code sweep against the SAR
 
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "cal_sweep: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+source $root/benches/common.tcl
+set dir [bench_setup cal_sweep]
 
 # Timing of the sweep: VCO settling, then 3 ns per code
 set settle 10e-9
 set step 3e-9
 set codes 32
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
-proc run_ngspice {dir deck} {
-    puts "cal_sweep: running $deck"
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $dir/[file rootname $deck].log 2>@1} message]} {
-        puts stderr "cal_sweep: ngspice failed on $deck: $message"
-        exit 1
-    }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "cal_sweep: $deck took $seconds s"
-    set handle [open $dir/[file rootname $deck].log]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|.*[Tt]imestep too small|.*[Cc]annot open|.*failed to load).*$} $log line]} {
-        puts stderr "cal_sweep: $deck: $line"
-        exit 1
-    }
-    return $log
-}
-
-# Copy the transmitter level with the project's root in its d_cosim path
-set handle [open $root/spice/anp_tx.spice]
-set text [string map [list {$ROOT} $root] [read $handle]]
-close $handle
-write_file $dir/anp_tx.spice $text
-
 # Common part of both decks
-set includes [join [list \
-    ".include $header" \
-    ".include $netlist" \
-    ".include $root/spice/anp_pulsegen.spice" \
-    ".include $root/spice/anp_signdet.spice" \
-    ".include $dir/anp_tx.spice" \
-    ".include $root/benches/models/tank.spice" \
-    ".include $root/benches/models/output.spice" \
-    ".option method=gear reltol=1e-4" \
-    "vvdd vdd 0 {vdd}" \
-    "vvddd vddd 0 {vddd}" \
-    "vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)" \
-    "rclk clk_src clk 50" \
-    "vdata data 0 0" \
-    "vpw1 pw1 0 {vddd}" \
-    "vpw0 pw0 0 0" \
-    "vtune tune_src 0 0.7" \
-    "rtune tune_src vtune 1k" \
-    "xtank ind_p ind_n vdd bench_tank" \
-    "xout rf_p rf_n vdd ant_p ant_n bench_output"] "\n"]
+set includes "[core_lines $root $dir]
+vdata data 0 0
+vtune tune_src 0 0.7"
 
 # Build the code steps: each trim bit from a source with 50 ps edges
 set sources ""

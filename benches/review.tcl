@@ -2,37 +2,8 @@
 # Design review runs: sampler loading and sensing angle
 
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "review: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
-proc run_ngspice {dir deck} {
-    puts "review: running $deck"
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $dir/[file rootname $deck].log 2>@1} message]} {
-        puts stderr "review: ngspice failed on $deck: $message"
-        exit 1
-    }
-    puts "review: $deck took [expr {([clock milliseconds] - $start) / 1000.0}] s"
-    set handle [open $dir/[file rootname $deck].log]
-    set log [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|.*[Tt]imestep too small|.*[Cc]annot open|.*failed to load).*$} $log line]} {
-        puts stderr "review: $deck: $line"
-        exit 1
-    }
-    return $log
-}
+source $root/benches/common.tcl
+set dir [bench_setup review]
 
 proc figure {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\[-0-9.eE+\]+)" $log -> value]} {
@@ -42,36 +13,14 @@ proc figure {log name} {
     return $value
 }
 
-# Copy the transmitter level with the project's root in its d_cosim path
-set handle [open $root/spice/anp_tx.spice]
-set text [string map [list {$ROOT} $root] [read $handle]]
-close $handle
-write_file $dir/anp_tx.spice $text
-
-set common [join [list \
-    ".include $env(SIGNOFF_HEADER)" \
-    ".include $env(SIGNOFF_NETLIST)" \
-    ".include $root/spice/anp_pulsegen.spice" \
-    ".include $root/spice/anp_signdet.spice" \
-    ".include $dir/anp_tx.spice" \
-    ".include $root/benches/models/tank.spice" \
-    ".include $root/benches/models/output.spice" \
-    ".option method=gear reltol=1e-4" \
-    "vvdd vdd 0 {vdd}" \
-    "vvddd vddd 0 {vddd}" \
-    "vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)" \
-    "rclk clk_src clk 50" \
-    "vpw1 pw1 0 {vddd}" \
-    "vpw0 pw0 0 0" \
-    "rtune tune_src vtune 1k" \
-    "xtank ind_p ind_n vdd bench_tank" \
-    "xout rf_p rf_n vdd ant_p ant_n bench_output" \
+set common "[core_lines $root $dir]
+[join [list \
     "vvco vco_en 0 {vddd}" \
     "vmix mix_en 0 {vddd}" \
     "vcmpclk cmp_clk 0 0" \
     "vhalf half 0 0" \
     "xcore vdd 0 vddd clk data gen_en pw1 pw0 vtune ind_p ind_n rf_p rf_n" \
-    "+ vco_en mix_en hold_en cmp_clk half code4 code3 code2 code1 code0 cmp clk_buf anp_txcore"] "\n"]
+    "+ vco_en mix_en hold_en cmp_clk half code4 code3 code2 code1 code0 cmp clk_buf anp_txcore"] "\n"]"
 
 cd $dir
 

@@ -19,32 +19,8 @@ STEP = 1e-12
 
 
 def load_waveform(path):
-    """Read the bench's wrdata file into a dict of arrays, one per column."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except FileNotFoundError:
-        raise MeasureError(f"waveform file {path} is missing") from None
-    except ValueError as error:
-        raise MeasureError(f"waveform file {path} has a line that is not numbers: {error}") from None
-    if not header:
-        raise MeasureError(f"waveform file {path} is empty")
-
-    # wrdata writes the scale once, then one column per vector
-    names = ["time"] + header[1:]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"waveform file {path} lacks the columns {', '.join(missing)}")
-    if rows.shape[0] < 100 or rows.shape[1] != len(names):
-        raise MeasureError(f"waveform file {path} has {rows.shape[0]} rows of {rows.shape[1]} columns, "
-                           f"expected at least 100 rows of {len(names)}")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"waveform file {path} holds a value that is not finite")
-    wave = {name: rows[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(wave["time"]) <= 0):
-        raise MeasureError(f"waveform file {path} has a time column that does not increase")
-    return wave
+    """Read the generator bench's wrdata file."""
+    return txmeasure.load_waveform(path, COLUMNS)
 
 
 def window_integrals(time, value, start, stop):

@@ -14,8 +14,8 @@ class MeasureError(Exception):
 
 # Waveform file
 
-def load_waveform(path):
-    """Read the bench's wrdata file into a dict of arrays, one per column."""
+def load_waveform(path, columns=COLUMNS):
+    """Read a bench's wrdata file into a dict of arrays, one per column, and check the columns."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -29,7 +29,7 @@ def load_waveform(path):
 
     # wrdata writes the scale once, then one column per vector
     names = ["time"] + header[1:]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"waveform file {path} lacks the columns {', '.join(missing)}")
     if rows.shape[0] < 100 or rows.shape[1] != len(names):
