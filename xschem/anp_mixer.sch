@@ -59,6 +59,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l28 lab=vss}
 T {tail gate pull-down when off} 30 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable inverter, minimum size} 230 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 130 0 0 {name=l29 lab=mix_enb}
 C {lab_pin.sym} 180 160 0 0 {name=l30 lab=mix_en}
 C {lab_pin.sym} 220 190 0 0 {name=l31 lab=vss}
@@ -103,16 +104,19 @@ C {lab_pin.sym} 420 350 0 0 {name=l57 lab=x_p}
 C {lab_pin.sym} 420 320 0 0 {name=l58 lab=vss}
 T {quad source 0.6 V at an LO crossing} 430 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=M4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M3, quad is matched} 630 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 290 0 0 {name=l59 lab=rf_n}
 C {lab_pin.sym} 580 320 0 0 {name=l60 lab=lo_n}
 C {lab_pin.sym} 620 350 0 0 {name=l61 lab=x_p}
 C {lab_pin.sym} 620 320 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M3} 830 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 290 0 0 {name=l63 lab=rf_p}
 C {lab_pin.sym} 780 320 0 0 {name=l64 lab=lo_n}
 C {lab_pin.sym} 820 350 0 0 {name=l65 lab=x_n}
 C {lab_pin.sym} 820 320 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 320 0 0 {name=M6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M3} 1030 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 290 0 0 {name=l67 lab=rf_n}
 C {lab_pin.sym} 980 320 0 0 {name=l68 lab=lo_p}
 C {lab_pin.sym} 1020 350 0 0 {name=l69 lab=x_n}

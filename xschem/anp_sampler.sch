@@ -93,7 +93,7 @@ T {hold capacitors} 0 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 330 0 0 {name=C3 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 300 0 0 {name=l53 sig_type=std_logic lab=hold_p}
 C {lab_pin.sym} 0 360 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {2.05 pF: swamps the comparator input} 20 280 0 0 0.2 0.2 {}
+T {2.05 pF: settles in about 1.4 ns; the comparator pair adds about 1.5 pF} 20 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 330 0 0 {name=C4 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 300 0 0 {name=l55 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 520 360 0 0 {name=l56 sig_type=std_logic lab=vss}

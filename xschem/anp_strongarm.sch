@@ -39,7 +39,7 @@ C {lab_pin.sym} 540 -570 0 0 {name=l17 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 500 -600 0 0 {name=l18 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 540 -630 0 0 {name=l19 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 540 -600 0 0 {name=l20 sig_type=std_logic lab=vddd}
-T {precharge well inside the 4 ns low phase} 560 -650 0 0 0.2 0.2 {}
+T {precharge well inside the 6 ns low phase of cmp_clk} 560 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -600 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -570 0 0 {name=l21 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 760 -600 0 0 {name=l22 sig_type=std_logic lab=clk}
