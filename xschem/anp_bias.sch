@@ -50,10 +50,14 @@ C {lab_pin.sym} 2300 30 0 0 {name=l22 lab=vss}
 T {about 20 kohm, 0.4 V over 20 uA} 2260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=C1 l=20u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l24 lab=sense}
+C {lab_pin.sym} 180 200 0 0 {name=l24 lab=comp}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l26 lab=vdd}
 T {6 pF gate cap, dominant pole, the loop rings at 20 MHz without it} 160 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 40 200 0 0 {name=R2 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 170 0 0 {name=l90 lab=sense}
+C {lab_pin.sym} 40 230 0 0 {name=l91 lab=comp}
+T {2.5 kohm in series: a zero near the mirror gate's pole, 60 degrees of margin needed it} -200 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 200 0 0 {name=M6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 170 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 600 200 0 0 {name=l28 lab=pgate}
