@@ -10,7 +10,7 @@ CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
-.PHONY: all setup netlists cosim tx review test test-logic test-post clean
+.PHONY: all setup netlists cosim tx review crossings review-corners test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -45,6 +45,26 @@ tx: setup all
 # Run the design review runs at typical
 review: setup all
 	signoff sim signoff/anknotchpulse.toml review --corner tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := slow_hot fast_low ss_bcs ff_wcs
+CROSSING_BENCHES := bias_start bias_loop ota_loop pulsegen wake tuning trimdac offset
+crossings: setup all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$corner $$bench"; done; done | xargs -P 4 -L 1 sh -c \
+	  'signoff sim benches/review/crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 \
+	    > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1: $$(grep -E "^(row|$$1 )" build/crossings/$$0_$$1.log | tr "\n" " ")"' \
+	  | sort | tee build/crossings/summary.txt
+
+# Run the review cases at the corners: R5 headroom on the schematic, R10 mismatch at fast
+review-corners: setup all
+	@mkdir -p build/review
+	for corner in tt slow fast; do \
+	  signoff sim benches/review/crossings.toml headroom --corner $$corner --schematic \
+	    --out build/review/headroom_$$corner | tee build/review/headroom_$$corner.log; done
+	signoff sim signoff/anknotchpulse.toml tx --corner fast --samples 10 --out build/review/tx_fast_mismatch \
+	  | tee build/review/tx_fast_mismatch.log
 
 test: setup all test-logic test-post
 
