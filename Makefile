@@ -44,7 +44,7 @@ tx: setup all
 
 # Run the design review runs at typical
 review: setup all
-	signoff sim signoff/anknotchpulse.toml review --corner tt
+	signoff sim benches/review/crossings.toml review --corner tt
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := slow_hot fast_low ss_bcs ff_wcs

@@ -24,9 +24,11 @@ vpw1 pw1 0 {vddd}
 vpw0 pw0 0 0
 
 * Tuning voltage through its filter resistance
-vtune tune_src 0 {vtune_v}
+* The operating point is found at vtune_start, and vtune then steps to vtune_v long before the
+* VCO is enabled. The kit's models converge at some vtune values and not at others nearby.
+vtune tune_src 0 pwl(0 {vtune_start} 0.1n {vtune_start} 0.15n {vtune_v})
 rtune tune_src vtune 1k
-.param vtune_v=0.7
+.param vtune_start=0.7 vtune_v=0.7
 
 * Transmitter with its tank inductor, output autotransformer and antenna
 xtx vdd 0 vddd clk data rst_n tx_en pw1 pw0 vtune ind_p ind_n rf_p rf_n
