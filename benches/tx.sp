@@ -25,7 +25,7 @@ vpw0 pw0 0 0
 
 * Tuning voltage through its filter resistance
 * The operating point is found at vtune_start, and vtune then steps to vtune_v long before the
-* VCO is enabled. The kit's models converge at some vtune values and not at others nearby.
+* VCO is enabled, so the vtune search and this run start from the same solution.
 vtune tune_src 0 pwl(0 {vtune_start} 0.1n {vtune_start} 0.15n {vtune_v})
 rtune tune_src vtune 1k
 .param vtune_start=0.7 vtune_v=0.7

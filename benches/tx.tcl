@@ -33,9 +33,10 @@ write_file $dir/search_header.spice $nominal
 set core [string map [list $env(SIGNOFF_HEADER) $dir/search_header.spice] [core_lines $root $dir]]
 
 # Search deck: radio on from 0.5 ns and the generator sending alternate bits, as in a burst
-# The LO is measured 8 to 10 ns after the enable, when it is within about 1 MHz of its settled
-# frequency. The step is held to 2 ps as in the transmitter run, because the LO's simulated
-# frequency falls by about 20 MHz at the 4 ps steps an oscillator alone would take.
+# Every step starts from the operating point at vtune_start. The LO is measured 8 to 10 ns
+# after the enable, when it is within about 1 MHz of its settled frequency. The step is held to
+# 2 ps as in the transmitter run, because the LO's simulated frequency falls by about 20 MHz at
+# the 4 ps steps that an oscillator alone would take.
 write_file $dir/search.sp "tx vtune search for channel 60
 $core
 vtune tune_src 0 pwl(0 {vtune_start} 0.1n {vtune_start} 0.15n {vtune_v})

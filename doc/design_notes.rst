@@ -78,6 +78,34 @@ Comparator input pair
    The StrongARM input pair is 200 um/0.5 um (100 um2) with a narrow tail. A long-L pair was too
    slow, and the higher gm/I cuts the share of latch mismatch that reaches the input.
 
+Trim DAC step
+   The unit devices are 8 um/3 um instead of 4 um/6 um. This gives four times the W/L at the same
+   area and the same current density as the 26 um/6 um reference diode, so a unit carries 24 uA
+   and one code moves 47.5 uA of tail difference (trimdac bench at tt, schematic). Half an LSB
+   is then near -49 dB of the pulse peak, and the comparator's offset (0.76 mV sigma at the hold
+   against about 3.8 mV per LSB) is about 0.2 LSB. The steering switches are four times wider. The
+   DAC's 744 uA now flows into the tails on top of their 1.6 mA each, which raises the supply
+   power by about 0.5 mW and the swing by about 7 % at tt.
+
+Shared bias loop zero
+   A 2.5 kohm rppd resistor in series with the 6 pF compensation capacitor puts a zero near the
+   pole of the mirror gate line (about 11 MHz). The loop had only 35 degrees of phase margin at
+   tt with the capacitor alone (bias_loop bench). A capacitor 2.5 times larger reached 57 degrees,
+   and the series zero reaches 71 to 78 degrees at every corner.
+
+Channel search
+   The tx bench places the LO on 5.300 GHz by its own vtune search at each corner. The search runs
+   the whole analog core with the generator sending alternate bits, enables the VCO at 0.5 ns and
+   measures ten LO periods from 8.5 ns, then corrects vtune by a secant step until it is within
+   1.5 MHz. A mismatch sample searches on its corner's nominal models, because a separate deck
+   would draw other mismatch than the transmitter run, so it reuses the typical corner's vtune.
+
+Simulator options
+   Every simulation runs with a 1 Gohm shunt on each node (rshunt). Without it the operating point
+   of the whole transmitter failed at the slow corner at some vtune values and converged at
+   others a few mV away. The shunt leaks 1 nA per volt, which is negligible on the design's
+   nanosecond time scales and against its 20 uA bias branches.
+
 Design failures
 ---------------
 
@@ -142,6 +170,26 @@ d_cosim library name
    ``ngspice vlnggen`` names its library after the first argument ending in ``.v``, so with
    SystemVerilog sources it wrote ``.so``. The Makefile renames it to anp_cal.so.
 
+LO frequency depended on the time step
+   The first channel search read 5.300 GHz where the transmitter run then measured 5.316 GHz at
+   the same vtune. The LO's simulated frequency depends on the integration step: a run of the
+   core alone at a 4 ps maximum step gave 5.295 GHz, at 2 ps 5.3155 GHz and at 1 ps 5.321 GHz.
+   The transmitter run takes about 1.96 ps steps while the LO runs, because of the logic's
+   events, while the search deck with no logic took 3.8 ps. The search now holds its step to 2 ps,
+   and the next run measured 5.301 GHz in the burst against 5.3012 GHz in the search (tt). The
+   converged frequency at that vtune is about 5.322 GHz, so every frequency in these notes is the
+   one simulated at a 2 ps step.
+
+Operating point failed at slow
+   With the larger trim DAC the whole transmitter's operating point failed at slow at vtune 0.49 V
+   (gmin and source stepping and the transient operating point all failed). The operating point
+   is now found at a fixed vtune_start for each corner, from which vtune steps to its searched
+   value at 0.15 ns, and every node has a 1 Gohm shunt (see above).
+
+Bias loop phase margin
+   The first loop gain run of anp_bias gave 35 degrees of phase margin at tt, which matches the
+   two damped cycles seen after a supply step. See the series zero above.
+
 Open points
 -----------
 
@@ -151,11 +199,6 @@ Sampler load after ready
    capacitance of the transmission-gate hold switches seen through an on commutating switch. The
    review bench measures 1.46 dB between the burst swing with the hold capacitors connected and
    disconnected, but the swing with no sampler at all has not been measured.
-
-Bias loop stability
-   The Vgs/R loop of anp_bias is compensated by its 6 pF gate capacitor. A 1 ns supply step in a
-   scratch run showed about two damped cycles before it settled in 0.18 us. No small-signal loop
-   gain of this loop has been measured, because the loop has no break point outside the cell.
 
 Hold settling
    The hold capacitors settle with a time constant of about 1.4 ns in the offset bench, and each
