@@ -1,6 +1,7 @@
 # anknotchpulse build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
@@ -10,7 +11,9 @@ CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
-.PHONY: all setup netlists cosim tx review test test-logic test-post clean
+LAYOUTS := build/layout/anp_trimdac.gds
+
+.PHONY: all setup netlists cosim layout tx review test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -26,6 +29,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Draw the mixer and the trim DAC in Magic
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^anp_' build/layout/$*.log
+	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # Build the SAR logic for d_cosim
 cosim: $(CAL_SO)
