@@ -3,6 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
          anp_sampler anp_strongarm anp_bias
@@ -11,7 +12,7 @@ CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
-LAYOUTS := build/layout/anp_trimdac.gds
+LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 
 .PHONY: all setup netlists cosim layout tx review test test-logic test-post clean
 
@@ -39,6 +40,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^anp_' build/layout/$*.log
 	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
 
 # Build the SAR logic for d_cosim
 cosim: $(CAL_SO)
