@@ -57,11 +57,18 @@ proc positions {count pitch} {
     return $result
 }
 
-# Core columns: trunks of the p side on the left and of the n side on the right
+# Core trunks: the LO lines both on the left and the RF lines both on the right, so that no LO
+# track crosses an RF trunk and the two LO lines see the RF side alike
 set core 17.5
-foreach {net step} {tail 1.0 x 1.8 rf 2.6 lo 3.4} {
-    set trunk(${net}_left) [expr {-$core - $step}]
-    set trunk(${net}_right) [expr {$core + $step}]
+foreach {net offset} {tail_a -1.0 x_p -1.8 lo_p -2.6 lo_n -3.4 tail_b 1.0 x_n 1.8 rf_p 2.6 rf_n 3.4} {
+    set trunk($net) [expr {$offset < 0 ? -$core + $offset : $core + $offset}]
+}
+
+# Run a row's track across the core to its net's trunk
+proc to_trunk {net y} {
+    global trunk core
+    track [expr {$trunk($net) < 0 ? $core : -$core}] $trunk($net) $y
+    via via3 $trunk($net) $y h
 }
 set edge_left [expr {-$core - 4.2}]
 set edge_right [expr {$core + 4.2}]
@@ -93,12 +100,10 @@ foreach row [list $row_t $row_t2] order {{a b b a} {b a a b}} {
         core_device $x $row $tail_w $tail_l $tail_nf $tail_track(tail_$side) $tail_track(vss) top
     }
     set tail_gate [expr {$row + $tail_w / 2.0 + 0.22}]
-    track $trunk(tail_left) $core [expr {$row + $tail_track(tail_a)}]
-    track -$core $trunk(tail_right) [expr {$row + $tail_track(tail_b)}]
+    to_trunk tail_a [expr {$row + $tail_track(tail_a)}]
+    to_trunk tail_b [expr {$row + $tail_track(tail_b)}]
     track $bus(vss) $core [expr {$row + $tail_track(vss)}]
     track $bus(ntail) $core $tail_gate
-    via via3 $trunk(tail_left) [expr {$row + $tail_track(tail_a)}] h
-    via via3 $trunk(tail_right) [expr {$row + $tail_track(tail_b)}] h
     via via3 $bus(vss) [expr {$row + $tail_track(vss)}] h
     via via3 $bus(ntail) $tail_gate h
 }
@@ -112,16 +117,9 @@ foreach x [positions 4 5.0] side {p n n p} tail {a b b a} gate {top bottom botto
     core_device $x $row_p $pair_w $pair_l $pair_nf $pair_track(x_$side) $pair_track(tail_$tail) $gate
 }
 set gate_offset [expr {$pair_w / 2.0 + 0.22}]
-track $trunk(x_left) $core [expr {$row_p + $pair_track(x_p)}]
-track $trunk(tail_left) $core [expr {$row_p + $pair_track(tail_a)}]
-track -$core $trunk(tail_right) [expr {$row_p + $pair_track(tail_b)}]
-track -$core $trunk(x_right) [expr {$row_p + $pair_track(x_n)}]
+foreach net {x_p tail_a tail_b x_n} { to_trunk $net [expr {$row_p + $pair_track($net)}] }
 track $edge_left $core [expr {$row_p + $gate_offset}]
 track -$core $edge_right [expr {$row_p - $gate_offset}]
-via via3 $trunk(x_left) [expr {$row_p + $pair_track(x_p)}] h
-via via3 $trunk(tail_left) [expr {$row_p + $pair_track(tail_a)}] h
-via via3 $trunk(tail_right) [expr {$row_p + $pair_track(tail_b)}] h
-via via3 $trunk(x_right) [expr {$row_p + $pair_track(x_n)}] h
 pin lf_p metal3 $edge_left [expr {$row_p + $gate_offset}]
 pin lf_n metal3 $edge_right [expr {$row_p - $gate_offset}]
 
@@ -139,35 +137,29 @@ foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} {
         core_device $x $row $quad_w $quad_l $quad_nf $quad_track($quad_drain($name)) \
             $quad_track($quad_source($name)) $quad_gate($name)
     }
-    foreach net {x_p rf_p x_n rf_n} {
-        set name [lindex [split $net _] 0]_[expr {[string index $net end] eq "p" ? "left" : "right"}]
-        track $trunk($name) [expr {[string match *left $name] ? $core : -$core}] [expr {$row + $quad_track($net)}]
-        via via3 $trunk($name) [expr {$row + $quad_track($net)}] h
-    }
-    track $trunk(lo_left) $core [expr {$row + $quad_w / 2.0 + 0.22}]
-    track -$core $trunk(lo_right) [expr {$row - $quad_w / 2.0 - 0.22}]
-    via via3 $trunk(lo_left) [expr {$row + $quad_w / 2.0 + 0.22}] h
-    via via3 $trunk(lo_right) [expr {$row - $quad_w / 2.0 - 0.22}] h
+    foreach net {x_p rf_p x_n rf_n} { to_trunk $net [expr {$row + $quad_track($net)}] }
+    to_trunk lo_p [expr {$row + $quad_w / 2.0 + 0.22}]
+    to_trunk lo_n [expr {$row - $quad_w / 2.0 - 0.22}]
 }
-foreach {name net} {x_left x_p rf_left rf_p lo_left lo_p x_right x_n rf_right rf_n lo_right lo_n} {
+foreach net {x_p lo_p lo_n x_n rf_p rf_n} {
     set y0 [expr {$net eq "x_p" || $net eq "x_n" ? $row_p - 1.5 : $row_q1 - 2.5}]
-    rect metal4 [expr {$trunk($name) - 0.15}] $y0 [expr {$trunk($name) + 0.15}] [expr {$row_q2 + 2.5}]
-    if {$net ne "x_p" && $net ne "x_n"} { pin $net metal4 $trunk($name) [expr {$row_q2 + 2.4}] }
+    rect metal4 [expr {$trunk($net) - 0.15}] $y0 [expr {$trunk($net) + 0.15}] [expr {$row_q2 + 2.5}]
+    if {$net ne "x_p" && $net ne "x_n"} { pin $net metal4 $trunk($net) [expr {$row_q2 + 2.4}] }
 }
 
 # Draw the degeneration resistor between the tail trunks
 device rppd 0 $row_r w $deg_w l $deg_l bar 0
 set head [expr {$deg_l / 2.0 + 0.28}]
-foreach {y name} [list [expr {$row_r + $head}] tail_left [expr {$row_r - $head}] tail_right] {
+foreach {y net} [list [expr {$row_r + $head}] tail_a [expr {$row_r - $head}] tail_b] {
     for {set x [expr {-$deg_w / 2.0 + 0.3}]} {$x < $deg_w / 2.0 - 0.2} {set x [expr {$x + 0.6}]} { via via2 $x $y h }
     track [expr {-$deg_w / 2.0 + 0.3}] [expr {$deg_w / 2.0 - 0.3}] $y
-    track 0 $trunk($name) $y
-    via via3 $trunk($name) $y h
+    track 0 $trunk($net) $y
+    via via3 $trunk($net) $y h
 }
-foreach {name net} {tail_left tail_a tail_right tail_b} {
-    rect metal4 [expr {$trunk($name) - 0.15}] [expr {$row_r - $head - 0.15}] \
-        [expr {$trunk($name) + 0.15}] [expr {$row_p + 0.6}]
-    pin $net metal4 $trunk($name) [expr {$row_r - $head}]
+foreach net {tail_a tail_b} {
+    rect metal4 [expr {$trunk($net) - 0.15}] [expr {$row_r - $head - 0.15}] \
+        [expr {$trunk($net) + 0.15}] [expr {$row_p + 0.6}]
+    pin $net metal4 $trunk($net) [expr {$row_r - $head}]
 }
 
 # Tie the core substrate between the rows
