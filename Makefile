@@ -13,8 +13,9 @@ CAL_SO := build/cosim/anp_cal.so
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
 LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
+MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
-.PHONY: all setup netlists cosim layout tx review test test-logic test-post clean
+.PHONY: all setup netlists cosim layout extracted tx review test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -34,13 +35,23 @@ build/xschem/%.spice: xschem/%.sch
 # Draw the mixer and the trim DAC in Magic
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/add_extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^anp_' build/layout/$*.log
 	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# Extract the drawn cells with parallel fingers merged, for the transmitter's runs
+extracted: $(MERGED)
+
+build/extracted_merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract_merged.tcl layout/merged_netlist.py
+	@mkdir -p build/extracted_merged/$*
+	CELL=$* OUT_DIR=build/extracted_merged/$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/extract_merged.tcl < /dev/null > build/extracted_merged/$*/magic.log 2>&1 \
+	  || { tail -20 build/extracted_merged/$*/magic.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py $* build/extracted_merged/$*/$*.magic.spice build/xschem/$*.spice $@
 
 # Build the SAR logic for d_cosim
 cosim: $(CAL_SO)

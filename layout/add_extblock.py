@@ -11,21 +11,23 @@ MARGIN_UM = 0.18
 path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
-top = layout.top_cell()
-
-# Find each resistor's body and the poly heads that touch it
-def flat(layer):
-    index = layout.find_layer(*layer)
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-
-body = flat(POLY_RES).merged()
-heads = flat(GAT_POLY).interacting(body.sized(10))
 margin = int(round(MARGIN_UM / layout.dbu))
-blocks = db.Region()
-for polygon in (body + heads).merged().each():
-    blocks.insert(polygon.bbox().enlarged(margin, margin))
+poly_res = layout.layer(*POLY_RES)
+gat_poly = layout.layer(*GAT_POLY)
+ext_block = layout.layer(*EXT_BLOCK)
 
-# Write the marker into the top cell
-top.shapes(layout.layer(*EXT_BLOCK)).insert(blocks.merged())
+# Mark each resistor in the cell that draws it, so that a reader of the hierarchy sees it too
+count = 0
+for cell in layout.each_cell():
+    body = db.Region(cell.shapes(poly_res)).merged()
+    if body.is_empty():
+        continue
+    heads = db.Region(cell.shapes(gat_poly)).interacting(body.sized(10))
+    blocks = db.Region()
+    for polygon in (body + heads).merged().each():
+        blocks.insert(polygon.bbox().enlarged(margin, margin))
+    cell.shapes(ext_block).insert(blocks.merged())
+    count += blocks.merged().count()
+
 layout.write(path)
-print(f"{path}: EXTBlock over {blocks.merged().count()} rppd resistors")
+print(f"{path}: EXTBlock over {count} rppd resistors")

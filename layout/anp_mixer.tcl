@@ -144,7 +144,11 @@ foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} {
 foreach net {x_p lo_p lo_n x_n rf_p rf_n} {
     set y0 [expr {$net eq "x_p" || $net eq "x_n" ? $row_p - 1.5 : $row_q1 - 2.5}]
     rect metal4 [expr {$trunk($net) - 0.15}] $y0 [expr {$trunk($net) + 0.15}] [expr {$row_q2 + 2.5}]
-    if {$net ne "x_p" && $net ne "x_n"} { pin $net metal4 $trunk($net) [expr {$row_q2 + 2.4}] }
+    if {$net eq "x_p" || $net eq "x_n"} {
+        net_label $net metal4 $trunk($net) [expr {$row_q2 + 2.4}]
+    } else {
+        pin $net metal4 $trunk($net) [expr {$row_q2 + 2.4}]
+    }
 }
 
 # Draw the degeneration resistor between the tail trunks
@@ -232,6 +236,7 @@ foreach net $bus_nets {
     rect metal4 [expr {$bus($net) - 0.15}] [expr {$ntap_y - 0.15}] [expr {$bus($net) + 0.15}] [expr {$top + 0.15}]
 }
 foreach net {vss vdd ib_mix mix_en} { pin $net metal4 $bus($net) $ntap_y }
+foreach net {ntail nref pref mix_enb} { net_label $net metal4 $bus($net) $ntap_y }
 
 # Write the layout
 select top cell

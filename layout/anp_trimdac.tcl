@@ -166,6 +166,7 @@ foreach {row tail} [list $row_a tail_a $row_b tail_b] {
 foreach bit $bits {
     rect metal4 [expr {$trunk_x($bit) - 0.15}] [expr {$row_b - 0.65}] \
         [expr {$trunk_x($bit) + 0.15}] [expr {[row_y 8] + $track($bit) + 0.15}]
+    net_label [expr {$bit eq "h" ? "drain_h" : "drain$bit"}] metal4 $trunk_x($bit) [expr {$row_b - 0.5}]
 }
 
 # Place the drivers: two inverters a column, nmos over pmos
@@ -207,8 +208,10 @@ foreach bit $bits {
     # Bits drive tail_a from the second inverter; the half unit drives it from the first
     if {$bit eq "h"} {
         set first $right; set second $left; set input half
+        set to_a half_b; set to_b half_on
     } else {
         set first $left; set second $right; set input trim$bit
+        set to_a bit$bit; set to_b bit${bit}_b
     }
     pin $input metal1 $first [expr {$driver_n - 1.4}]
     rect metal1 $second [expr {$jumper_y - 0.1}] [expr {$second + 0.6}] [expr {$jumper_y + 0.1}]
@@ -226,6 +229,8 @@ foreach bit $bits {
     set upper [expr {$right - 0.255}]
     stack $upper $up_y 2 4
     rect metal4 [expr {$upper - 0.15}] $up_y [expr {$upper + 0.15}] $gate_bar($bit,tail_a)
+    net_label $to_a metal4 $upper $up_y
+    net_label $to_b metal2 $lower $driver_n
     via via3 $upper $gate_bar($bit,tail_a) h
     rect metal3 [expr {$x - 0.15}] [expr {$gate_bar($bit,tail_a) - 0.1}] [expr {$upper + 0.15}] [expr {$gate_bar($bit,tail_a) + 0.1}]
     via via2 $x $gate_bar($bit,tail_a) h

@@ -65,3 +65,9 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# Name an inner net, for readable extracted netlists
+proc net_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
