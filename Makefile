@@ -21,7 +21,7 @@ MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trim
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-all: netlists cosim
+all: netlists cosim layout extracted
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)

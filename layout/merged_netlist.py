@@ -64,6 +64,19 @@ for line in open(magic_path):
     text = " ".join(f"{key}={text}" for key, text in params.items())
     devices.append(f"X{len(devices)} {' '.join(terminals)} {model} {text}")
 
+# Drop capacitors on nets that reach no device, such as a resistor's body, which leave a node
+# with no path at DC
+wired = {name for line in devices for name in line.split()[1:] if "=" not in name} | set(ports)
+kept = []
+dropped_f = 0.0
+for line in capacitors:
+    _, a, b, farad = line.split()
+    if a in wired and b in wired:
+        kept.append(line)
+    else:
+        dropped_f += float(farad)
+capacitors = kept
+
 # Check the ports
 nets = {name for line in devices + capacitors for name in line.split()[1:]}
 missing = [port for port in ports if port not in nets]
@@ -72,5 +85,6 @@ with open(out_path, "w") as out:
     out.write(f".subckt {cell} {' '.join(ports)}\n")
     out.write("\n".join(devices + capacitors) + "\n")
     out.write(f".ends {cell}\n")
-print(f"{out_path}: {len(devices)} devices, {len(capacitors)} capacitors, {total_f * 1e15:.1f} fF"
+print(f"{out_path}: {len(devices)} devices, {len(capacitors)} capacitors, "
+      f"{(total_f - dropped_f) * 1e15:.1f} fF kept, {dropped_f * 1e15:.2f} fF on unwired nets dropped"
       + (f"; ports without a net: {' '.join(missing)}" if missing else ""))
