@@ -2,7 +2,8 @@
 source [file dirname [info script]]/common.tcl
 
 # Device sizes of xschem/anp_mixer.sch (w is one finger, nf the fingers of one placed device)
-set tail_w 5;     set tail_l 0.26;  set tail_nf 12; # four devices a tail
+# Each tail is four devices, the input pair two devices a side and each quad device four units
+set tail_w 5;     set tail_l 0.26;  set tail_nf 12
 set pair_w 4;     set pair_l 0.13;  set pair_nf 8
 set quad_w 4;     set quad_l 0.13;  set quad_nf 2
 set deg_w 4;      set deg_l 2.6
@@ -38,13 +39,12 @@ proc track {x0 x1 y {layer metal3}} {
 }
 
 # Place one core device and drop its strips and gate onto the row's tracks
-# even and odd are the track offsets of its drains and sources, gate is top, bottom or none.
+# even and odd are the track offsets of its drains and sources, gate is top or bottom.
 proc core_device {x y w l nf even odd gate} {
     device sg13_lv_nmos $x $y w $w l $l nf $nf conn_gates 1 guard 0
     for {set i 0} {$i <= $nf} {incr i} {
         via via2 [strip_x $x $l $nf $i] [expr {$y + ($i % 2 ? $odd : $even)}] v
     }
-    if {$gate eq "none"} { return }
     set gy [expr {$y + ($gate eq "top" ? 1 : -1) * ($w / 2.0 + 0.22)}]
     for {set i 0} {$i < $nf} {incr i} {
         gate_via [expr {[strip_x $x $l $nf $i] + ($l + 0.38) / 2.0}] $gy $l

@@ -120,7 +120,6 @@ foreach tap $tap_x { ptap [expr {$tap - 0.15}] $array_bottom [expr {$tap + 0.15}
 set ref_x [expr {([column_x 4] + [column_x 5]) / 2.0}]
 set ref_y [expr {$array_top + $ref_w / 2.0 + 1.2}]
 device sg13_lv_nmos $ref_x $ref_y w $ref_w l $ref_l nf $ref_nf botc 0 guard 0
-set ref_left [strip_x $ref_x $ref_l $ref_nf 0]
 set ref_right [strip_x $ref_x $ref_l $ref_nf $ref_nf]
 set ref_gate [expr {$ref_y + $ref_w / 2.0 + 0.22}]
 rect metal3 $ib_trunk [expr {$ref_y + 0.85}] [expr {$ref_right + 0.15}] [expr {$ref_gate + 0.15}]
