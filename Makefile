@@ -15,7 +15,7 @@ TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
-.PHONY: all setup netlists cosim layout extracted tx review test test-logic test-post clean
+.PHONY: all setup netlists cosim layout extracted pictures tx review test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -42,6 +42,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/add_extblock.py
 	@grep '^anp_' build/layout/$*.log
 	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# Draw the committed pictures of the layouts
+pictures: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/anp_mixer.gds doc/anp_mixer_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/anp_trimdac.gds doc/anp_trimdac_layout.png
 
 # Extract the drawn cells with parallel fingers merged, for the transmitter's runs
 extracted: $(MERGED)
