@@ -1,7 +1,9 @@
 # anknotchpulse build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
          anp_sampler anp_strongarm anp_bias
@@ -10,13 +12,17 @@ CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
-.PHONY: all setup netlists cosim tx review crossings review-corners test test-logic test-post clean
+LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
+MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
+
+.PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners \
+        test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-all: netlists cosim
+all: netlists cosim layout extracted
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)
@@ -26,6 +32,32 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Draw the mixer and the trim DAC in Magic
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^anp_' build/layout/$*.log
+	@test -f $@ || { echo "Magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $@
+
+# Draw the committed pictures of the layouts
+pictures: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/anp_mixer.gds doc/anp_mixer_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/anp_trimdac.gds doc/anp_trimdac_layout.png
+
+# Extract the drawn cells with parallel fingers merged, for the transmitter's runs
+extracted: $(MERGED)
+
+build/extracted_merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract_merged.tcl layout/merged_netlist.py
+	@mkdir -p build/extracted_merged/$*
+	CELL=$* OUT_DIR=build/extracted_merged/$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/extract_merged.tcl < /dev/null > build/extracted_merged/$*/magic.log 2>&1 \
+	  || { tail -20 build/extracted_merged/$*/magic.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py $* build/extracted_merged/$*/$*.magic.spice build/xschem/$*.spice $@
 
 # Build the SAR logic for d_cosim
 cosim: $(CAL_SO)

@@ -22,15 +22,15 @@ xdac vdd vss vddd code4 code3 code2 code1 code0 half tail_a tail_b ib_dac anp_tr
 * rf_n is sensed as the positive side, so cmp is high when the code is too high (tail_a heavy)
 xsd vdd vss vddd rf_n rf_p ind_p ind_n hold_en cmp_clk cmp anp_signdet
 
-* Estimated wire loads
+* Estimated wire loads between the blocks
+* The drawn mixer and trim DAC carry their own extracted wiring, and the tail nets run only
+* between those two cells, so they have no estimated load here.
 xwlfp lf_p vss cparasitic c=25f
 xwlfn lf_n vss cparasitic c=25f
 xwlop ind_p vss cparasitic c=30f
 xwlon ind_n vss cparasitic c=30f
 xwrfp rf_p vss cparasitic c=30f
 xwrfn rf_n vss cparasitic c=30f
-xwta tail_a vss cparasitic c=10f
-xwtb tail_b vss cparasitic c=10f
 xwclk clk_buf vss cparasitic c=20f
 .ends anp_txcore
 
