@@ -106,6 +106,90 @@ Simulator options
    others a few mV away. The shunt leaks 1 nA per volt, which is negligible on the design's
    nanosecond time scales and against its 20 uA bias branches.
 
+Layout of the mixer and the trim DAC
+------------------------------------
+
+The mixer and the trim DAC are drawn by layout/anp_mixer.tcl and layout/anp_trimdac.tcl, which
+place the kit's own devices and draw every wire. Every size is a variable at the top of a script
+and must follow the schematic. ``make layout`` writes the GDS, and layout/add_extblock.py adds
+the EXTBlock layer that Magic leaves off rppd, inside the resistor's own cell because Magic reads
+the resistor back only from there. ``make extracted`` writes the netlists that every bench
+simulates: Magic extracts capacitance only with its aggressive merge of parallel fingers, and
+layout/merged_netlist.py names the devices, drops the dummies and orders the ports as the
+schematic does. Both cells pass the kit's KLayout deck with no error and match in LVS
+(signoff run signoff/anp_mixer.toml and signoff/anp_trimdac.toml).
+
+Mixer
+   Each split tail is 48 fingers of 5 um, drawn as four devices of 12 fingers in two rows, ABBA
+   over BAAB, so both tails share one centroid. The input pair is four devices of 8 fingers in
+   one ABBA row. The quad is 32 two-finger units in two rows of M3 M4 M5 M6 M6 M5 M4 M3, with
+   lo_p on the upper gate bars and lo_n on the lower. Both LO trunks run on the left of the core
+   and both RF trunks on the right, so no LO track crosses an RF trunk. The first floorplan had
+   each LO trunk beside the RF trunk of its own polarity, which gave 2.36 fF from lo_p to rf_p
+   against 1.18 fF to rf_n and a static LO of 15 mV peak to peak at the antenna.
+
+Trim DAC
+   The 63 unit devices and one inner dummy form an 8 by 8 array inside a ring of 36 dummies.
+   Each quarter of the array holds the same pattern mirrored about both axes, so every bit has
+   its centroid at the centre. The tail_a switches sit in one row above the tail_b switches,
+   drawn and wired alike.
+
+Extracted capacitances of the mixer (aF, from build/extracted_merged/anp_mixer.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - rf_p
+     - rf_n
+     - tail_a
+     - tail_b
+   * - lo_p
+     - 1184.2
+     - 1184.0
+     - 1.2
+     - below 0.1
+   * - lo_n
+     - 1184.0
+     - 1183.8
+     - below 0.1
+     - 1.9
+
+The LO lines see both RF lines alike within 0.4 aF, which leaves a feed-through that the tail
+trim cannot cancel far under the residual limit. The LO to quad source capacitance is not equal
+(7.53 fF from lo_p to x_p against 6.19 fF from lo_n to x_n), because the LO tracks cross the
+x_p trunk. The mixer bench measures the static LO line at the antenna 55.7 to 59.6 dB under the
+swing of one lobe (extracted, tt, slow and fast).
+
+The extracted mixer gives about 40 mV more swing than its schematic in the mixer bench (399.9
+against 355.5 mV at tt). The schematic's devices take their junction areas from the kit's
+pre-layout estimate, which is larger than the drawn areas, and less drain capacitance brings
+the output network nearer to 5.3 GHz. This explanation has not been checked by a separate run.
+
+.. list-table:: Devices and run times
+   :header-rows: 1
+
+   * - Cell
+     - Schematic
+     - Magic, every finger
+     - Merged
+   * - anp_mixer
+     - 18
+     - 178
+     - 18
+   * - anp_trimdac
+     - 100
+     - 194
+     - 43
+
+The merged DAC has fewer devices than its schematic, because the units of one bit become one
+device and the dummies are dropped. One unit mismatch draw per bit then stands for the bit's
+units, with the same sigma for the bit's current. The DAC bench takes 291 to 312 s of CPU time
+a corner on the schematic, 193 to 197 s on the merged netlist and 657 s at tt on the netlist of
+every finger, and the three give the same step within 0.01 %. The merge leaves out the 1.85 fF
+on the body of the degeneration resistor, a net with no DC path, and gives the merged tail
+drains the junction area that Magic reports, about 12 % less than the finger-by-finger netlist.
+
 Design failures
 ---------------
 
