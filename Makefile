@@ -10,7 +10,7 @@ CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 
-.PHONY: all setup netlists cosim tx review test test-logic test-post clean
+.PHONY: all setup netlists cosim tx review mismatch-sweep test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -45,6 +45,14 @@ tx: setup all
 # Run the design review runs at typical
 review: setup all
 	signoff sim signoff/anknotchpulse.toml review --corner tt
+
+# Calibrate and sweep every trim code in each of the 10 mismatch samples at typical, outside CI
+# Each sample is one run of about 21 CPU-minutes on a 2.0 GHz host, three at a time.
+SWEEP_RUN := build/mismatch_sweep
+mismatch-sweep: setup all
+	signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3 --out $(SWEEP_RUN)
+	$(PYTHON) benches/post/sweep_table.py $(SWEEP_RUN)/spec/mismatch_sweep > $(SWEEP_RUN)/table.md
+	cat $(SWEEP_RUN)/table.md
 
 test: setup all test-logic test-post
 

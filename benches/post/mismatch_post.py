@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Calibration against a 32-code sweep in one run"""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy as np  # noqa: E402
+import txmeasure  # noqa: E402
+
+COLUMNS = ("time", "vout", "vlo", "vrf", "vs", "hold_diff", "hold_en", "cmp", "cmp_clk", "ready", "code")
+
+
+def lo_referred(time, wave, f_lo, start, stop, name="vout"):
+    """Phasor of a signal at f_LO, with the LO's own phase removed."""
+    lo = txmeasure.tone_phasor(time, wave["vlo"], f_lo, start, stop)
+    return txmeasure.tone_phasor(time, wave[name], f_lo, start, stop) * abs(lo) / lo
+
+
+def sweep_fit(codes, phasors):
+    """Straight-line fit of the residual phasor over the codes: offset, step per code, worst misfit."""
+    matrix = np.column_stack([np.ones(len(codes)), codes]).astype(complex)
+    (offset, slope), *_ = np.linalg.lstsq(matrix, phasors, rcond=None)
+    misfit = float(np.max(np.abs(phasors - (offset + slope * codes))))
+    return offset, slope, misfit
+
+
+def calibration_steps(time, wave, threshold):
+    """Each SAR step: the code tried, the hold difference just before the comparator fires, and the decision."""
+    hold_rise = txmeasure.crossings(time, wave["hold_en"], threshold, rising=True)
+    hold_fall = txmeasure.crossings(time, wave["hold_en"], threshold, rising=False)
+    fire = txmeasure.crossings(time, wave["cmp_clk"], threshold, rising=True)
+    if hold_rise.size != 1 or hold_fall.size != 1 or fire.size != 5:
+        raise txmeasure.MeasureError(f"expected one hold pulse and five comparator edges, found "
+                                     f"{hold_rise.size}, {hold_fall.size} and {fire.size}")
+    steps = []
+    for edge in fire:
+        code = int(round(txmeasure.sample_at(time, wave["code"], edge - 0.1e-9)))
+        held = float(txmeasure.sample_at(time, wave["hold_diff"], edge - 0.02e-9))
+        decision = int(txmeasure.sample_at(time, wave["cmp"], edge + 0.9e-9) > threshold)
+        steps.append((edge, code, held, decision))
+    return hold_rise[0], hold_fall[0], steps
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("wave", help="wrdata file of the mismatch_sweep deck")
+    parser.add_argument("--start", type=float, required=True, help="time of code 0 in s")
+    parser.add_argument("--step", type=float, required=True, help="time per code in s")
+    parser.add_argument("--codes", type=int, default=32)
+    parser.add_argument("--settle", type=float, default=1.2e-9, help="settling time left out of each code in s")
+    parser.add_argument("--peak", type=float, default=0.1635,
+                        help="pulse peak at the load in V that the residuals are referred to")
+    parser.add_argument("--vddd", type=float, default=1.2)
+    args = parser.parse_args()
+
+    print(f"mismatch_post: reading {args.wave}")
+    try:
+        wave = txmeasure.load_waveform(args.wave, COLUMNS)
+        time = wave["time"]
+        threshold = args.vddd / 2.0
+        stop = args.start + args.codes * args.step
+        f_lo = txmeasure.lo_frequency(time, wave["vlo"], args.start, stop)
+        codes = np.arange(args.codes)
+
+        # Residual phasor of every code, after its settling and over an earlier window
+        phasors = np.array([lo_referred(time, wave, f_lo, args.start + code * args.step + args.settle,
+                                        args.start + (code + 1) * args.step) for code in codes])
+        early = np.array([lo_referred(time, wave, f_lo, args.start + code * args.step + 0.6 * args.settle,
+                                      args.start + (code + 1) * args.step - 0.4 * args.settle)
+                          for code in codes])
+        residual = np.abs(phasors)
+        best = int(np.argmin(residual))
+        offset, slope, misfit = sweep_fit(codes, phasors)
+        axis = slope / abs(slope)
+        in_phase = (phasors * axis.conjugate()).real
+        quadrature = (phasors * axis.conjugate()).imag
+        zero_code = -(offset * axis.conjugate()).real / abs(slope)
+        floor = (offset * axis.conjugate()).imag
+
+        # Calibration: its steps, then the check window with the sampler disconnected
+        hold_rise, hold_fall, steps = calibration_steps(time, wave, threshold)
+        ready = txmeasure.crossings(time, wave["ready"], threshold, rising=True)
+        if ready.size == 0:
+            raise txmeasure.MeasureError("ready never rose")
+        check = (hold_fall + 3e-9, ready[0] - 0.2e-9)
+        precal = (hold_rise - 8e-9 + 3e-9, hold_rise - 0.2e-9)
+        sar_code = int(round(txmeasure.sample_at(time, wave["code"], ready[0] + 0.3e-9)))
+        sar_phasor = lo_referred(time, wave, f_lo, *check)
+        sar_peak = txmeasure.peak_amplitude(time, wave["vout"], *check)
+        pre_phasor = lo_referred(time, wave, f_lo, *precal)
+        pre_peak = txmeasure.peak_amplitude(time, wave["vout"], *precal)
+    except (OSError, ValueError, txmeasure.MeasureError) as error:
+        print(f"mismatch_post: {error}", file=sys.stderr)
+        return 1
+
+    def db(value):
+        return txmeasure.db(abs(value) / args.peak)
+
+    # Sweep table
+    for code in codes:
+        print(f"  code {code:2d}: tone {residual[code] * 1e3:7.3f} mV ({db(residual[code]):6.1f} dB), "
+              f"in-phase {in_phase[code] * 1e3:+7.3f} mV, quadrature {quadrature[code] * 1e3:+7.3f} mV, "
+              f"earlier window {abs(early[code]) * 1e3:7.3f} mV")
+
+    # Calibration steps against the sweep's straight line at the code plus the half-unit
+    # The load phasor with the sampler connected shows what connecting it adds to the residual.
+    shifts = []
+    for edge, code, held, decision in steps:
+        expected = offset + slope * (code + 0.5)
+        connected = lo_referred(time, wave, f_lo, edge - 2.2e-9, edge - 0.05e-9)
+        sensed = lo_referred(time, wave, f_lo, edge - 2.2e-9, edge - 0.05e-9, "vs")
+        shift = (connected - expected) * axis.conjugate()
+        shifts.append(shift)
+        print(f"  step at {edge * 1e9:.2f} ns: code {code:2d} + half, hold {held * 1e3:+7.3f} mV, "
+              f"cmp {decision}, sweep line in-phase {(expected * axis.conjugate()).real * 1e3:+7.3f} mV, "
+              f"load connected minus sweep line {shift.real * 1e3:+7.3f}{shift.imag * 1e3:+7.3f}j mV, "
+              f"sampler input {abs(sensed) * 1e3:7.3f} mV at {math.degrees(np.angle(sensed * axis.conjugate())):+6.1f} deg")
+    shift = np.mean(shifts)
+    step_codes = np.array([code + 0.5 for _, code, _, _ in steps])
+    step_holds = np.array([held for _, _, held, _ in steps])
+    gain, intercept = np.polyfit(step_codes, step_holds, 1)
+    hold_zero_code = -intercept / gain
+    misfits = step_holds - (gain * step_codes + intercept)
+
+    sar_in = (sar_phasor * axis.conjugate()).real
+    sar_quad = (sar_phasor * axis.conjugate()).imag
+    print(f"  check window {check[0] * 1e9:.2f} to {check[1] * 1e9:.2f} ns: in-phase {sar_in * 1e3:+.3f} mV, "
+          f"quadrature {sar_quad * 1e3:+.3f} mV; sweep at code {sar_code}: "
+          f"in-phase {in_phase[sar_code] * 1e3:+.3f} mV, quadrature {quadrature[sar_code] * 1e3:+.3f} mV")
+    print(f"  pre-calibration window: tone {abs(pre_phasor) * 1e3:.3f} mV, sweep at code 16: {residual[16] * 1e3:.3f} mV")
+    print(f"  hold against code: {gain * 1e3:.3f} mV per LSB, worst misfit {np.max(np.abs(misfits)) * 1e3:.3f} mV")
+
+    figures = {
+        "sar_code": sar_code,
+        "sar_residual_db": db(sar_peak),
+        "sar_tone_db": db(sar_phasor),
+        "best_code": best,
+        "best_residual_db": db(residual[best]),
+        "sweep_at_sar_db": db(residual[sar_code]),
+        "code_error_lsb": abs(sar_code - best),
+        "loss_db": db(residual[sar_code]) - db(residual[best]),
+        "precal_residual_db": db(pre_peak),
+        "precal_tone_db": db(pre_phasor),
+        "zero_code": zero_code,
+        "floor_db": db(floor),
+        "floor_mv": floor * 1e3,
+        "lsb_mv": abs(slope) * 1e3,
+        "lsb_db": db(abs(slope)),
+        "floor_lsb": floor / abs(slope),
+        "precal_in_phase_mv": in_phase[16] * 1e3,
+        "precal_quadrature_mv": quadrature[16] * 1e3,
+        "fit_misfit_mv": misfit * 1e3,
+        "trim_angle_deg": math.degrees(np.angle(slope)),
+        "hold_per_lsb_mv": gain * 1e3,
+        "hold_zero_code": hold_zero_code,
+        "detector_error_lsb": hold_zero_code - zero_code,
+        "connected_shift_in_mv": shift.real * 1e3,
+        "connected_shift_quad_mv": shift.imag * 1e3,
+        "settling_error_mv": float(np.max(np.abs(early - phasors))) * 1e3,
+        "sweep_f_lo_ghz": f_lo / 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
