@@ -34,7 +34,7 @@ def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7)
     cmp_clk = np.zeros(time.shape)
     for fire in FIRES:
         cmp_clk[(time >= fire) & (time < fire + 2e-9)] = 1.2
-    hold_diff = hold_gain * (code + 0.5 - hold_zero)
+    hold_diff = hold_gain * (code - 0.5 - hold_zero)
     cmp = (hold_diff > 0) * 1.2
     ready = (time >= 67e-9) * 1.2
     columns = [vout, vlo, vout, vout, hold_diff, hold_en, cmp, cmp_clk, ready, code]

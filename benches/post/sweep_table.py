@@ -9,18 +9,18 @@ import sys
 COLUMNS = [
     ("sample", None, "{}"),
     ("SAR code", "sar_code", "{:.0f}"),
-    ("SAR residual (dB)", "sar_residual_db", "{:.1f}"),
-    ("sweep at SAR code (dB)", "sweep_at_sar_db", "{:.1f}"),
+    ("SAR residual tone (dB)", "sar_tone_db", "{:.1f}"),
     ("best code", "best_code", "{:.0f}"),
     ("best residual (dB)", "best_residual_db", "{:.1f}"),
-    ("loss (dB)", "loss_db", "{:.2f}"),
-    ("mid-code (dB)", "precal_residual_db", "{:.1f}"),
-    ("in-phase at mid-code (mV)", "precal_in_phase_mv", "{:+.2f}"),
-    ("quadrature (mV)", "floor_mv", "{:+.2f}"),
-    ("quadrature (LSB)", "floor_lsb", "{:+.2f}"),
+    ("loss (dB)", "loss_db", "{:.1f}"),
+    ("mid-code tone (dB)", "precal_tone_db", "{:.1f}"),
+    ("mid-code in-phase (mV)", "precal_in_phase_mv", "{:+.2f}"),
+    ("mid-code quadrature (mV)", "precal_quadrature_mv", "{:+.2f}"),
+    ("floor (mV)", "floor_mv", "{:+.2f}"),
     ("in-phase zero (code)", "zero_code", "{:.2f}"),
     ("detector zero (code)", "hold_zero_code", "{:.2f}"),
-    ("detector error (LSB)", "detector_error_lsb", "{:+.2f}"),
+    ("SAR peak, tx measure (dB)", "sar_residual_db", "{:.1f}"),
+    ("2f_LO (dB)", "check_2f_db", "{:.1f}"),
 ]
 
 
