@@ -69,11 +69,19 @@ proc core_lines {root dir} {
 
 # Deck that calibrates with the SAR, then steps every trim code with the sampler disconnected
 # A bench selector takes the code and the radio enables from the logic just before ready, so the
-# sweep runs on the very devices, and mismatch, that calibrated. Codes start at $start, $step apart.
-proc calibrate_and_sweep {root dir title start step codes} {
+# sweep runs on the very devices, and mismatch, that calibrated. Code 0 starts at $start, and
+# each code lasts its entry of $durations.
+proc calibrate_and_sweep {root dir title start durations} {
     global env bench_label
+    set codes [llength $durations]
     set take_over [expr {$start - 0.1e-9}]
-    set stop [expr {$start + $codes * $step + 0.1e-9}]
+    set edges {}
+    set edge $start
+    foreach duration $durations {
+        lappend edges $edge
+        set edge [expr {$edge + $duration}]
+    }
+    set stop [expr {$edge + 0.1e-9}]
 
     # Code steps, each trim bit from a source with 50 ps edges
     set sources ""
@@ -83,7 +91,7 @@ proc calibrate_and_sweep {root dir title start step codes} {
         for {set code 0} {$code < $codes} {incr code} {
             set want [expr {($code >> $bit) & 1}]
             if {$want != $level} {
-                set edge [expr {$start + $code * $step}]
+                set edge [lindex $edges $code]
                 append points " [format %.5g $edge] [expr {$level ? {{vddd}} : 0}]"
                 append points " [format %.5g [expr {$edge + 50e-12}]] [expr {$want ? {{vddd}} : 0}]"
                 set level $want
