@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
-         anp_sampler anp_strongarm anp_bias
+         anp_sampler anp_strongarm anp_holdbias anp_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CAL_SO := build/cosim/anp_cal.so
 

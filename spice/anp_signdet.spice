@@ -12,4 +12,9 @@ xcompare vddd vss hold_p hold_n cmp_clk cmp anp_strongarm
 xwire_p hold_p vss cparasitic c=10f
 xwire_n hold_n vss cparasitic c=10f
 
+* hold common mode at the sampler's bias
+* Without it the hold capacitors start from their leakage level (0.88 V at typical) and are still
+* near 0.75 V at the first comparison, where the comparator's offset is larger.
+xholdbias vdd vss hold_p hold_n anp_holdbias
+
 .ends anp_signdet
