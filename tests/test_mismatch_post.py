@@ -16,9 +16,11 @@ START, CODE_STEP, CODES = 68e-9, 2e-9, 32
 FIRES = [25e-9, 33e-9, 41e-9, 49e-9, 57e-9]
 
 
-def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7):
+def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7, durations=None):
     """A run with a straight-line residual over the codes and a detector with a known zero."""
-    time = np.arange(0, START + CODES * CODE_STEP + 0.1e-9, STEP)
+    durations = np.full(CODES, CODE_STEP) if durations is None else np.asarray(durations)
+    starts = START + np.concatenate([[0.0], np.cumsum(durations)[:-1]])
+    time = np.arange(0, starts[-1] + durations[-1] + 0.1e-9, STEP)
     omega = 2 * math.pi * F_LO
     vlo = 0.6 * np.cos(omega * time + lo_phase)
     code = np.full(time.shape, 16.0)
@@ -27,7 +29,7 @@ def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7)
         code[(time >= fire - 6e-9) & (time < fire + 2e-9)] = value
     code[(time >= 59e-9) & (time < START)] = sar_code
     sweep = time >= START
-    code[sweep] = np.minimum(np.floor((time[sweep] - START) / CODE_STEP), CODES - 1)
+    code[sweep] = np.searchsorted(starts, time[sweep], side="right") - 1
     phasor = offset + slope * code
     vout = np.real(phasor * np.exp(1j * (omega * time + lo_phase)))
     hold_en = ((time >= 19e-9) & (time < 59e-9)) * 1.2
@@ -45,8 +47,9 @@ def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7)
 
 
 def run(path, *extra):
-    result = subprocess.run([sys.executable, POST, str(path), "--start", str(START), "--step", str(CODE_STEP),
-                             *extra], capture_output=True, text=True)
+    step = [] if "--durations" in extra else ["--step", str(CODE_STEP)]
+    result = subprocess.run([sys.executable, POST, str(path), "--start", str(START), *step, *extra],
+                            capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line and not line.startswith(" "):
@@ -98,3 +101,16 @@ def test_missing_and_garbled(tmp_path):
     path.write_text("time vout vlo\n0 1 2\n1e-12 x 3\n")
     status, _, _ = run(path)
     assert status != 0
+
+
+def test_uneven_code_times(tmp_path):
+    # Longer steps after the carries must not shift the codes
+    durations = [3.5e-9 if code % 8 == 0 else 1.75e-9 if code % 4 == 0 else 1.3e-9 for code in range(CODES)]
+    slope = 1.1e-3 * np.exp(1j * 0.3)
+    path = tmp_path / "wave.txt"
+    synthetic(path, -12.3 * slope, slope, sar_code=12, hold_gain=3e-3, hold_zero=12.3, durations=durations)
+    status, figures, text = run(path, "--durations", ",".join(f"{value:g}" for value in durations), "--window", "0.85e-9")
+    assert status == 0, text
+    assert figures["zero_code"] == pytest.approx(12.3, abs=0.02)
+    assert figures["best_code"] == 12
+    assert figures["codes_settling"] == 0
