@@ -23,11 +23,13 @@ write_file $dir/sweep.sp [calibrate_and_sweep $root $dir "cal_sweep calibration 
     $start $durations]
 
 # Simulate and measure
-# The window of 0.85 ns holds four LO cycles down to 4.7 GHz.
+# The window of 0.85 ns holds four LO cycles down to 4.7 GHz. A short code still moves by up to
+# 0.17 mV over 0.1 ns at its window (typical), so only a larger change counts as settling.
 cd $dir
 run_ngspice $dir sweep.sp
 if {[catch {exec python3 $root/benches/post/mismatch_post.py sweep_wave.txt --start $start \
-        --durations [join $durations ,] --window 0.85e-9 --vddd $env(SIGNOFF_VDDD) 2>@1} result]} {
+        --durations [join $durations ,] --window 0.85e-9 --earlier 0.1e-9 --moving 0.3e-3 \
+        --vddd $env(SIGNOFF_VDDD) 2>@1} result]} {
     puts stderr "cal_sweep: measurement failed: $result"
     exit 1
 }

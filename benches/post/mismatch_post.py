@@ -58,8 +58,10 @@ def main():
     parser.add_argument("--durations", help="time of each code in s, comma-separated, in place of --step")
     parser.add_argument("--codes", type=int, default=32)
     parser.add_argument("--window", type=float, default=0.8e-9, help="measured time at the end of each code in s")
+    parser.add_argument("--earlier", type=float, default=0.3e-9,
+                        help="shift in s of the second window that shows whether a code still settles")
     parser.add_argument("--moving", type=float, default=0.1e-3,
-                        help="change in V over the last 0.3 ns above which a code counts as still settling")
+                        help="change in V between the two windows above which a code counts as still settling")
     parser.add_argument("--peak", type=float, default=0.1635,
                         help="pulse peak at the load in V that the residuals are referred to")
     parser.add_argument("--vddd", type=float, default=1.2)
@@ -82,9 +84,10 @@ def main():
         f_lo = txmeasure.lo_frequency(time, wave["vlo"], args.start, ends[-1])
         codes = np.arange(args.codes)
 
-        # Residual phasor at the end of every code, and 0.3 ns earlier to show what still settles
+        # Residual phasor at the end of every code, and a little earlier to show what still settles
         phasors = np.array([lo_referred(time, wave, f_lo, end - args.window, end) for end in ends])
-        early = np.array([lo_referred(time, wave, f_lo, end - args.window - 0.3e-9, end - 0.3e-9) for end in ends])
+        early = np.array([lo_referred(time, wave, f_lo, end - args.window - args.earlier, end - args.earlier)
+                          for end in ends])
         moving = np.abs(early - phasors)
         settled = moving <= args.moving
 
@@ -134,7 +137,7 @@ def main():
     for code in codes:
         print(f"  code {code:2d}: tone {residual[code] * 1e3:7.3f} mV ({db(residual[code]):6.1f} dB), "
               f"in-phase {in_phase[code] * 1e3:+7.3f} mV, quadrature {quadrature[code] * 1e3:+7.3f} mV, "
-              f"0.3 ns earlier {abs(early[code]) * 1e3:7.3f} mV{'' if settled[code] else ', settling'}")
+              f"earlier {abs(early[code]) * 1e3:7.3f} mV{'' if settled[code] else ', settling'}")
 
     # Calibration steps against the sweep's straight line at the code plus the half-unit
     # The load phasor with the sampler connected shows what connecting it adds to the residual.
