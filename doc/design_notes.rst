@@ -58,6 +58,15 @@ Trim DAC half-unit
    one tail to the other), so the SAR rounds. A half-unit dumped to vdd moves the difference by
    half a unit, a quarter of an LSB, and the code would be truncated towards the wrong side.
 
+Hold common mode
+   Each hold capacitor has its own rppd divider to 0.6 V (anp_holdbias, 25 kohm a side), like the
+   sampling nodes. Without it the hold capacitors, isolated while hold_en is low, start from a
+   leakage level of 0.88 V and are still near 0.75 V at the first comparison, because the
+   sampling nodes pull them down only through their own 25 kohm dividers. The comparator's
+   offset was characterised at 0.6 V, and at 0.75 V it was large enough to flip a comparison with
+   -2.1 mV at its input (mismatch sample 2, see the calibration in mismatch below). The dividers
+   leave the state after ready unchanged, since the hold capacitors are then disconnected.
+
 Sign detector wiring
    The sign detector senses rf_n as its positive side. With this wiring cmp is high when the
    code is too high (tail_a heavy), which is the sense the SAR expects. The sign was found from a
@@ -134,6 +143,12 @@ Comparator offset first 1.63 mV
    the input. The narrow tail and the latch sizes brought the whole offset bench to 0.758 mV
    sigma over 30 samples.
 
+Comparator compared away from its bias point
+   In 2 of the first 7 mismatch samples the SAR's code was one LSB from the sweep's best, which
+   cost 14 and 25 dB of f_LO tone. In sample 2 the comparator took the wrong side with -2.1 mV at
+   its input at the first comparison, with the hold common mode still near 0.75 V. The hold
+   divider (anp_holdbias) fixed that sample. Sample 1 remains (see the calibration in mismatch).
+
 ngspice comparisons in control blocks
    In a ``let`` line, ngspice takes ``>`` as an output redirection, so a comparison silently wrote
    a file instead. Every comparison in a control block uses ``gt``.
@@ -141,6 +156,293 @@ ngspice comparisons in control blocks
 d_cosim library name
    ``ngspice vlnggen`` names its library after the first argument ending in ``.v``, so with
    SystemVerilog sources it wrote ``.so``. The Makefile renames it to anp_cal.so.
+
+Calibration in mismatch
+-----------------------
+
+``make mismatch-sweep`` runs, outside CI, one ngspice run for each of the 10 fixed-seed mismatch
+samples at typical (seeds 1 to 10, as in the sign-off samples). In each run the SAR calibrates as
+in the tx bench, then a bench selector holds the radio on from 67.9 ns and steps all 32 codes, 2 ns
+each, with the generator idle and the sampler disconnected as after ready. The sweep therefore sees
+the very devices, and mismatch, that calibrated. ``benches/post/mismatch_post.py`` takes the f_LO
+tone at the load in the last 0.8 ns of each code and fits a straight phasor line through the
+codes that have settled. The line's direction is the trim's axis, so it splits every residual into
+an in-phase part, which the trim cancels at the line's zero, and a quadrature part, the floor that
+no code reaches. Codes 0, 8, 16 and 24 (a change of three or more bits) still ring at the end of
+their 2 ns, so they are taken from the line, except code 16, whose settled value is the
+pre-calibration window. The sweep sends no pulse, so every level in dB is relative to 163.5 mV,
+half the 327 mVpp burst swing of the tx bench at typical. One LSB moves the load by 2.2 to 2.6 mV
+(-37 dB, so half an LSB is -43 dB) and the held difference by 2.8 to 3.3 mV.
+
+The table below is the run before the hold common-mode fix (samples 1 to 6 from ``signoff sim
+benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3``, sample 7 from the same
+deck, remeasured with the post-processing of this tree). The SAR residual is the f_LO tone in the
+check window, the best residual the sweep's least tone, and the last two columns are the check
+window as the tx bench measures it (peak of the whole waveform) and its 2f_LO tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - SAR code
+     - SAR residual tone (dB)
+     - best code
+     - best residual (dB)
+     - loss (dB)
+     - mid-code tone (dB)
+     - mid-code in-phase (mV)
+     - mid-code quadrature (mV)
+     - floor (mV)
+     - in-phase zero (code)
+     - SAR peak, tx measure (dB)
+     - 2f_LO (dB)
+   * - 1
+     - 16
+     - -38.3
+     - 17
+     - -52.2
+     - 13.9
+     - -38.1
+     - -2.02
+     - -0.15
+     - -0.28
+     - 16.86
+     - -37.0
+     - -54.3
+   * - 2
+     - 15
+     - -35.8
+     - 16
+     - -60.7
+     - 24.9
+     - -60.7
+     - -0.13
+     - +0.08
+     - -0.02
+     - 16.03
+     - -34.8
+     - -49.3
+   * - 3
+     - 15
+     - -50.6
+     - 15
+     - -50.6
+     - -0.0
+     - -34.6
+     - +3.04
+     - +0.14
+     - +0.06
+     - 14.74
+     - -37.3
+     - -43.8
+   * - 4
+     - 15
+     - -48.1
+     - 15
+     - -48.0
+     - -0.1
+     - -40.0
+     - +1.64
+     - +0.07
+     - +0.00
+     - 15.22
+     - -47.8
+     - -60.7
+   * - 5
+     - 16
+     - -43.8
+     - 16
+     - -44.3
+     - 0.5
+     - -44.3
+     - +1.00
+     - +0.06
+     - -0.03
+     - 15.57
+     - -40.6
+     - -51.7
+   * - 6
+     - 16
+     - -47.5
+     - 16
+     - -46.8
+     - -0.6
+     - -46.8
+     - -0.74
+     - -0.05
+     - -0.14
+     - 16.27
+     - -36.3
+     - -43.4
+   * - 7
+     - 15
+     - -46.4
+     - 15
+     - -46.2
+     - -0.1
+     - -41.4
+     - +1.39
+     - -0.19
+     - -0.27
+     - 15.29
+     - -40.7
+     - -51.4
+
+Three things follow from it:
+
+- No sample has a quadrature floor. The line's quadrature part is at most 0.28 mV (-55 dB), and
+  the best codes reach -44 to -61 dB.
+- The tx bench's residual figure is floored by LO harmonics, not by the LO. Its peak measure
+  takes the whole idle waveform, which holds a differential 2f_LO tone of -43 to -61 dB
+  (-84.5 dB without mismatch, cal_sweep at tt). A threshold mismatch in the quad shifts its switching instants, which makes
+  2f_LO rather than f_LO, so this tone is most likely the quad's. With the right code, samples 3
+  and 6 read -37.3 and -36.3 dB that way while their f_LO tone is -50.6 and -47.5 dB. No code
+  reaches this part, and it does not fill the null at f_LO. It is the likely floor of the first
+  cut's ten samples, which ended between -35.5 and -43.6 dB whatever their code (that run used
+  the finer trim step and was not repeated).
+- Two of seven codes were one LSB off, which cost 14 and 25 dB of f_LO tone. In sample 2 the
+  comparator decided "code too high" with -2.1 mV at its input at the first comparison, where the
+  hold common mode was still 0.75 V (see the hold common mode above). In sample 1 it decided the
+  same with -0.84 mV at the last comparison.
+
+A fit of the five held differences of each sample to the sweep's line splits the detector's
+error. The held difference is 1.41 to 1.47 times the in-phase tone at the load. It keeps 7 to 12 %
+of the previous comparison's held difference, because the hold settles with about 3 ns against
+the 6 ns before the comparator fires. The hold's own offset is -0.25 to +0.16 mV, under 0.1 LSB,
+so the sampler adds no systematic offset. What remains is the comparator.
+
+With the hold common mode at 0.6 V (anp_holdbias) the same ten samples give the table below.
+Samples 1 to 7 ran the calibration alone with the fix and are compared with the sweep of the run
+above. Their pre-calibration phasor at mid-code agrees with that run's within 0.1 uV, which shows
+that the added resistors, placed after every other device, leave the mismatch of the rest
+unchanged. Samples 8 to 10 ran calibration and sweep in one run with the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - SAR code
+     - SAR residual tone (dB)
+     - best code
+     - best residual (dB)
+     - loss (dB)
+     - in-phase zero (code)
+     - SAR peak, tx measure (dB)
+     - run
+   * - 1
+     - 16
+     - -38.4
+     - 17
+     - -52.2
+     - 13.8
+     - 16.86
+     - -38.1
+     - calibration only, sweep of the run before
+   * - 2
+     - 16
+     - -63.3
+     - 16
+     - -60.7
+     - -2.7
+     - 16.03
+     - -46.6
+     - calibration only, sweep of the run before
+   * - 3
+     - 15
+     - -50.3
+     - 15
+     - -50.6
+     - 0.3
+     - 14.74
+     - -38.2
+     - calibration only, sweep of the run before
+   * - 4
+     - 15
+     - -48.3
+     - 15
+     - -48.0
+     - -0.3
+     - 15.22
+     - -48.0
+     - calibration only, sweep of the run before
+   * - 5
+     - 16
+     - -43.9
+     - 16
+     - -44.3
+     - 0.4
+     - 15.57
+     - -41.5
+     - calibration only, sweep of the run before
+   * - 6
+     - 16
+     - -47.4
+     - 16
+     - -46.8
+     - -0.5
+     - 16.27
+     - -37.4
+     - calibration only, sweep of the run before
+   * - 7
+     - still running when this was written
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - 8
+     - 16
+     - -53.3
+     - 16
+     - -51.6
+     - -1.7
+     - 16.06
+     - -43.0
+     - calibration and sweep in one run
+   * - 9
+     - still running when this was written
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - 10
+     - still running when this was written
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     -
+
+Sample 1 still ends one LSB below its best code (16 against 17), 13.8 dB above the best tone
+and at -38.4 dB, within the specification's -30 dB. Its in-phase zero at 16.86 lies 0.36 LSB,
+about 1.1 mV at the hold, from the rounding boundary. At the last comparison (code 17 less the
+half-unit) the held difference was -0.89 mV, of which about +0.4 mV is the memory of the previous
+comparison, and the comparator still decided "too high", so its own offset in the transmitter
+exceeds 0.9 mV there (the offset bench gives 0.76 mV sigma). Where the SAR's code is the best
+code, its check window and the sweep's window differ by up to 2.7 dB at tones of 0.1 to 0.4 mV,
+which is the measurement's own scatter. A residual within 1 dB of the best needs the detector
+within about 0.03 LSB (0.1 mV at the hold) of the true zero whenever the zero lies near a
+rounding boundary, well under the comparator's offset. That needs the comparator's offset
+cancelled (an offset trim, or a second SAR pass with the comparator's inputs swapped) and the
+hold's memory removed (a longer comparison step or an equalizing switch across the hold before
+each step). Neither was built here.
+
+The trim range covers the residual with a wide margin. The in-phase zero lies between codes
+14.74 and 16.86 in every sample, within 1.3 LSB of mid-code, and the largest residual before
+calibration is 3.04 mV in phase, while the 32 codes span about plus or minus 37 mV at the
+load (code 0 to code 31 moves the load by 71 to 82 mV). In current, the residual needs at most
+about 60 uA of tail imbalance against 744 uA of range.
+
+The null depth of the mismatch samples was not measured again: the tx bench with ``--samples 10``
+takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cut's worst was
+22.7 dB.
 
 Open points
 -----------
@@ -172,3 +474,7 @@ run. A whole ``signoff run`` took 5 min 0 s of wall time and 38 min 53 s of CPU 
 of which the 13 tx runs (three corners and ten mismatch samples) are about 23 min. The whole
 ``.ci/run`` on a clean clone with an empty HOME (build, tests and ``signoff run``) took 343 s of
 wall time on 8 cores. On a 2-core machine the same CPU time would take roughly 20 to 25 minutes.
+
+On a 2.0 GHz host shared with other runs (about 7 busy cores), one sample of ``make
+mismatch-sweep`` (132 ns) took 1313 to 1668 s of CPU, and the calibration alone (68 ns) about
+800 s. One cal_sweep run at typical (120 ns) took 1428 s, about 1.1 tx runs on the same host.

@@ -42,7 +42,8 @@ Findings
      - A half-unit moved from tail_a to tail_b during every comparison rounds the code. The
        residual is budgeted as one vector.
      - tx residual_lo at tt, slow and fast and in 10 mismatch samples; cal_sweep compares the
-       SAR's code with the best code of all 32 (code error 0 LSB at tt).
+       SAR's code with the best code of all 32 (code error 0 LSB at tt); ``make mismatch-sweep``
+       does the same in the 10 mismatch samples (design notes).
    * - R4
      - The generator fired on the first clock edge after tx_en while the VCO needed about 3.5 ns
        to settle.
@@ -67,8 +68,10 @@ Findings
    * - R7
      - cal_sweep as 32 separate calibrations would take 32 to 38 minutes a corner.
      - costs margin
-     - All 32 codes in one transient after one VCO settling, 3 ns a code.
-     - cal_sweep at tt: the sweep run took 53 s and the calibration run 26 s (command.log).
+     - The SAR calibrates, and all 32 codes follow in the same transient on the same devices,
+       1.3 ns a code and 3.5 ns after a change of three or more bits, 120 ns in all.
+     - cal_sweep at tt: one run of 1428 s of CPU on a 2.0 GHz host shared with other runs
+       (command.log), about 1.1 tx runs.
    * - R8
      - Data latched on the launching edge gave the old polarity to part of lobe 1 after each
        change of bit.
@@ -145,7 +148,7 @@ Figures of the review runs
      - 14.1 degrees at 4.98 GHz, 9.5 at 5.30 GHz, 6.4 at 5.61 GHz
      - review bench at tt, vtune 0.53, 0.7 and 0.93 V
    * - SAR code against the best code (R3)
-     - 15 and 15, 0 LSB
+     - 15 and 15, 0 LSB (in-phase zero at 15.21, residual tone -48.4 dB at the SAR's code)
      - cal_sweep at tt
 
 The generator figures come from its bench with anp_bias feeding it. The window net area at slow

@@ -54,7 +54,7 @@ You need ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the `signof
 | `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 2 minutes) |
 | `make test` | Runs the calibration logic testbench in Icarus and the tests of the project's measurements |
 
-`make review` runs the design review's sampler-loading and sensing-angle runs at typical. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
+`make review` runs the design review's sampler-loading and sensing-angle runs at typical. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
 ### Ports of anp_tx
 
