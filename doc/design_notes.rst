@@ -147,7 +147,7 @@ Comparator compared away from its bias point
    In 2 of the first 7 mismatch samples the SAR's code was one LSB from the sweep's best, which
    cost 14 and 25 dB of f_LO tone. In sample 2 the comparator took the wrong side with -2.1 mV at
    its input at the first comparison, with the hold common mode still near 0.75 V. The hold
-   divider (anp_holdbias) fixed that sample. Sample 1 remains (see the calibration in mismatch).
+   divider (anp_holdbias) fixed that sample. Samples 1 and 9 remain (see the calibration in mismatch).
 
 ngspice comparisons in control blocks
    In a ``let`` line, ngspice takes ``>`` as an output redirection, so a comparison silently wrote
@@ -174,9 +174,10 @@ pre-calibration window. The sweep sends no pulse, so every level in dB is relati
 half the 327 mVpp burst swing of the tx bench at typical. One LSB moves the load by 2.2 to 2.6 mV
 (-37 dB, so half an LSB is -43 dB) and the held difference by 2.8 to 3.3 mV.
 
-The table below is the run before the hold common-mode fix (samples 1 to 6 from ``signoff sim
-benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3``, sample 7 from the same
-deck, remeasured with the post-processing of this tree). The SAR residual is the f_LO tone in the
+The table below is the run before the hold common-mode fix, on the design of commit 42248db
+(``signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3``, stopped
+after sample 7 to free the CPU for the fix's runs, and remeasured with the post-processing of this
+tree). Samples 8 to 10 were not run before the fix. The SAR residual is the f_LO tone in the
 check window, the best residual the sweep's least tone, and the last two columns are the check
 window as the tx bench measures it (peak of the whole waveform) and its 2f_LO tone.
 
@@ -313,7 +314,7 @@ so the sampler adds no systematic offset. What remains is the comparator.
 
 With the hold common mode at 0.6 V (anp_holdbias) the same ten samples give the table below.
 Samples 1 to 7 ran the calibration alone with the fix and are compared with the sweep of the run
-above. Their pre-calibration phasor at mid-code agrees with that run's within 0.1 uV, which shows
+above. Their pre-calibration phasor at mid-code agrees with that run's within 0.2 uV (the residuals differ by millivolts from sample to sample), which shows
 that the added resistors, placed after every other device, leave the mismatch of the rest
 unchanged. Samples 8 to 10 ran calibration and sweep in one run with the fix.
 
@@ -384,14 +385,14 @@ unchanged. Samples 8 to 10 ran calibration and sweep in one run with the fix.
      - -37.4
      - calibration only, sweep of the run before
    * - 7
-     - still running when this was written
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
+     - 15
+     - -46.3
+     - 15
+     - -46.2
+     - -0.1
+     - 15.29
+     - -41.6
+     - calibration only, sweep of the run before
    * - 8
      - 16
      - -53.3
@@ -402,43 +403,46 @@ unchanged. Samples 8 to 10 ran calibration and sweep in one run with the fix.
      - -43.0
      - calibration and sweep in one run
    * - 9
-     - still running when this was written
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
+     - 13
+     - -39.7
+     - 14
+     - -47.2
+     - 7.6
+     - 13.65
+     - -38.7
+     - calibration and sweep in one run
    * - 10
-     - still running when this was written
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -
+     - 14
+     - -47.1
+     - 14
+     - -47.3
+     - 0.3
+     - 13.67
+     - -40.3
+     - calibration and sweep in one run
 
-Sample 1 still ends one LSB below its best code (16 against 17), 13.8 dB above the best tone
-and at -38.4 dB, within the specification's -30 dB. Its in-phase zero at 16.86 lies 0.36 LSB,
-about 1.1 mV at the hold, from the rounding boundary. At the last comparison (code 17 less the
-half-unit) the held difference was -0.89 mV, of which about +0.4 mV is the memory of the previous
-comparison, and the comparator still decided "too high", so its own offset in the transmitter
-exceeds 0.9 mV there (the offset bench gives 0.76 mV sigma). Where the SAR's code is the best
-code, its check window and the sweep's window differ by up to 2.7 dB at tones of 0.1 to 0.4 mV,
-which is the measurement's own scatter. A residual within 1 dB of the best needs the detector
-within about 0.03 LSB (0.1 mV at the hold) of the true zero whenever the zero lies near a
-rounding boundary, well under the comparator's offset. That needs the comparator's offset
-cancelled (an offset trim, or a second SAR pass with the comparator's inputs swapped) and the
-hold's memory removed (a longer comparison step or an equalizing switch across the hold before
-each step). Neither was built here.
+Samples 1 and 9 still end one LSB from their best code (16 against 17, and 13 against 14), 13.8
+and 7.6 dB above the best tone, at -38.4 and -39.7 dB, within the specification's -30 dB. Both
+are the comparator's own offset against a zero close to a rounding boundary. In sample 1 the zero
+at 16.86 lies 0.36 LSB (about 1.1 mV at the hold) from the boundary. At the last comparison (code
+17 less the half-unit) the held difference was -0.89 mV, of which about +0.4 mV is the memory of
+the previous comparison, and the comparator still decided "too high". In sample 9 the zero at
+13.65 lies 0.15 LSB from the boundary, the held difference at code 14 less the half-unit was
+-0.59 mV, and the comparator again decided "too high". Its offset in the transmitter therefore
+exceeds 0.9 and 0.6 mV in these two samples, against 0.76 mV sigma on the offset bench, which is
+0.25 LSB of hold. Where the SAR's code is the best code, its check window and the sweep's window
+differ by up to 2.7 dB at tones of 0.1 to 0.4 mV, which is the measurement's own scatter. A
+residual within 1 dB of the best needs the detector within about 0.03 LSB (0.1 mV at the hold)
+of the true zero whenever the zero lies near a rounding boundary, well under the comparator's
+offset. That needs the comparator's offset cancelled (an offset trim, or a second SAR pass with
+the comparator's inputs swapped) and the hold's memory removed (a longer comparison step or an
+equalizing switch across the hold before each step). Neither was built here.
 
 The trim range covers the residual with a wide margin. The in-phase zero lies between codes
-14.74 and 16.86 in every sample, within 1.3 LSB of mid-code, and the largest residual before
-calibration is 3.04 mV in phase, while the 32 codes span about plus or minus 37 mV at the
-load (code 0 to code 31 moves the load by 71 to 82 mV). In current, the residual needs at most
-about 60 uA of tail imbalance against 744 uA of range.
+13.65 and 16.86 in every sample, within 2.4 LSB of mid-code, and the largest residual before
+calibration is 5.71 mV in phase, while the 32 codes span about plus or minus 34 to 40 mV at the
+load (code 0 to code 31 moves the load by 68 to 80 mV). In current, the residual needs at most
+about 112 uA of tail imbalance against 744 uA of range.
 
 The null depth of the mismatch samples was not measured again: the tx bench with ``--samples 10``
 takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cut's worst was
