@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := anp_inbuf anp_delay anp_shaper anp_ota anp_vco anp_mixer anp_trimdac \
-         anp_sampler anp_strongarm anp_bias
+         anp_sampler anp_strongarm anp_holdbias anp_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CAL_SO := build/cosim/anp_cal.so
 
@@ -15,7 +15,7 @@ TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
 LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
-.PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners \
+.PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
         test test-logic test-post clean
 
 # Install the Python packages the measurements import
@@ -97,6 +97,14 @@ review-corners: setup all
 	    --out build/review/headroom_$$corner | tee build/review/headroom_$$corner.log; done
 	signoff sim signoff/anknotchpulse.toml tx --corner fast --samples 10 --out build/review/tx_fast_mismatch \
 	  | tee build/review/tx_fast_mismatch.log
+
+# Calibrate and sweep every trim code in each of the 10 mismatch samples at typical, outside CI
+# Each sample is one run of about 21 CPU-minutes on a 2.0 GHz host, three at a time.
+SWEEP_RUN := build/mismatch_sweep
+mismatch-sweep: setup all
+	signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3 --out $(SWEEP_RUN)
+	$(PYTHON) benches/post/sweep_table.py $(SWEEP_RUN)/spec/mismatch_sweep > $(SWEEP_RUN)/table.md
+	cat $(SWEEP_RUN)/table.md
 
 test: setup all test-logic test-post
 
