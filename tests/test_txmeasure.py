@@ -84,7 +84,8 @@ def test_lo_frequency():
 
 # Whole tx measurement on a synthetic bench waveform
 
-def synthetic_burst(bits, defects=None, flipped=None, residual_pre=0.02, residual_post=0.003):
+def synthetic_burst(bits, defects=None, flipped=None, residual_pre=0.02, residual_post=0.003,
+                    second_post=0.0):
     """A bench waveform with calibration windows and a burst of ideal pulses."""
     defects = defects or {}
     time = np.arange(0, 60e-9, STEP)
@@ -101,6 +102,7 @@ def synthetic_burst(bits, defects=None, flipped=None, residual_pre=0.02, residua
     # Residual LO before and after the code is set
     vout += np.where((time > 2e-9) & (time < 10e-9), residual_pre * np.sin(2 * math.pi * F_LO * time), 0.0)
     vout += np.where((time > 20e-9) & (time < 28e-9), residual_post * np.sin(2 * math.pi * F_LO * time), 0.0)
+    vout += np.where((time > 20e-9) & (time < 28e-9), second_post * np.cos(4 * math.pi * F_LO * time), 0.0)
 
     # Bits latched on rising edges from 32 ns, launched on the falling edge after
     for index, bit in enumerate(bits):
@@ -151,6 +153,13 @@ def test_worst_pulse_sets_the_null(worst):
 def test_wrong_polarity_counts():
     figures, _ = txmeasure.measure(synthetic_burst(PATTERN, flipped=3), VDD)
     assert figures["bits_ok"] == 7
+
+
+def test_residual_is_the_lo_tone_not_its_harmonic():
+    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.001, second_post=0.006), VDD)
+    assert figures["residual_lo_db"] == pytest.approx(20 * math.log10(0.001 / 0.2), abs=0.3)
+    assert figures["residual_2lo_db"] == pytest.approx(20 * math.log10(0.006 / 0.2), abs=0.3)
+    assert figures["residual_peak_db"] == pytest.approx(20 * math.log10(0.007 / 0.2), abs=0.6)
 
 
 def test_residual_windows_not_swapped():

@@ -221,12 +221,20 @@ def measure(wave, vdd, bits_expected=8):
     figures["power_mw"] = float(np.mean(power)) * 1e3
 
     # Residual LO before and after calibration
-    for name, (start, stop) in (("residual_precal_db", precal), ("residual_lo_db", check)):
-        residual = peak_amplitude(time, wave["vout"], start, stop)
-        tone = tone_amplitude(time, wave["vout"], f_lo, start, stop)
-        figures[name] = db(residual / pulse_peak)
-        notes.append(f"{name[:-3]}: peak {residual * 1e3:.3f} mV, tone at f_LO {tone * 1e3:.3f} mV "
-                     f"over {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    # The residual LO is the feed-through tone at the window's own LO frequency. The peak of the
+    # whole idle waveform and its 2f_LO tone are reported beside it, since in mismatch the quad
+    # passes a 2f_LO tone that no trim code reaches and that does not fill the null.
+    for name, (start, stop) in (("residual_precal", precal), ("residual", check)):
+        f_window = lo_frequency(time, wave["vlo"], start, stop)
+        tone = tone_amplitude(time, wave["vout"], f_window, start, stop)
+        second = tone_amplitude(time, wave["vout"], 2.0 * f_window, start, stop)
+        peak = peak_amplitude(time, wave["vout"], start, stop)
+        figures[f"{name}_db" if name == "residual_precal" else "residual_lo_db"] = db(tone / pulse_peak)
+        if name == "residual":
+            figures["residual_peak_db"] = db(peak / pulse_peak)
+            figures["residual_2lo_db"] = db(second / pulse_peak)
+        notes.append(f"{name}: tone at f_LO {tone * 1e3:.3f} mV, at 2f_LO {second * 1e3:.3f} mV, "
+                     f"peak {peak * 1e3:.3f} mV over {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
 
     # Null depth, worst over every pulse of the burst
     depths = []
