@@ -1,10 +1,12 @@
 OTA loop gain bench
 
 .include $ROOT/spice/anp_pulsegen.spice
+.include $ROOT/benches/models/output.spice
 
 * supplies and idle inputs
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
+vmix vmix 0 {vdd}
 va a 0 0
 vb b 0 0
 vc c 0 0
@@ -15,7 +17,6 @@ xbias vbias 0 ib_dly1 ib_dly2 ib_shp ib_ota ib_push ib_vco ib_mix ib_dac anp_bia
 xload_dly1 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_dly2 ib_dly2 ib_dly2 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * output network and pulls, idle, with the estimated wire loads of anp_pulsegen
@@ -30,13 +31,10 @@ lbreak hold fb 1g
 cinj fb inj 1
 vinj inj 0 dc 0 ac 1
 
-* mixer transconductors with their degeneration resistor and the wire to them
-vdrain drain 0 0.65
-xmixp drain lf_p src_p 0 sg13_lv_nmos w=64u l=0.13u ng=16
-imixp src_p 0 1.6m
-xmixn drain lf_n src_n 0 sg13_lv_nmos w=64u l=0.13u ng=16
-imixn src_n 0 1.6m
-xdeg src_p src_n 0 rppd w=4u l=2.6u b=0
+* mixer as the load, LO inputs at the tank's DC and outputs into the bench output network
+vmixen mix_en 0 {vddd}
+xmix vmix 0 lf_p lf_n vmix vmix rf_p rf_n tail_a tail_b ib_mix mix_en anp_mixer
+xout rf_p rf_n vmix ant_p ant_n bench_output
 cwp lf_p 0 25f
 cwn lf_n 0 25f
 

@@ -2,17 +2,18 @@ monocycle generator bench
 * post: python3 benches/post/pulsegen_post.py
 
 .include $ROOT/spice/anp_pulsegen.spice
+.include $ROOT/benches/models/output.spice
 
 * supplies
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
+vmix vmix 0 {vdd}
 vpw1 pw1 0 {vddd}
 vpw0 pw0 0 0
 
-* Shared bias on its own supply, so idle_ua and burst_ua count the generator's vdd pin alone
+* Shared bias and mixer on their own supplies, so idle_ua and burst_ua count the generator's vdd pin alone
 xbias vbias 0 ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
 xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xload_mix ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * clock from t = 0, rising at 1 ns + 2k ns, launching on the falling edges
@@ -33,13 +34,10 @@ xgen vdd 0 clk data gen_en pw1 pw0 lf_p lf_n clk_buf ib_dly1 ib_dly2 ib_shp ib_o
 * calibration logic input on clk_buf
 cck clk_buf 0 20f
 
-* mixer transconductors with their degeneration resistor and the wire to them
-vdrain drain 0 0.65
-xmixp drain lf_p src_p 0 sg13_lv_nmos w=64u l=0.13u ng=16
-imixp src_p 0 1.6m
-xmixn drain lf_n src_n 0 sg13_lv_nmos w=64u l=0.13u ng=16
-imixn src_n 0 1.6m
-xdeg src_p src_n 0 rppd w=4u l=2.6u b=0
+* mixer as the load, LO inputs at the tank's DC and outputs into the bench output network
+vmixen mix_en 0 {vddd}
+xmix vmix 0 lf_p lf_n vmix vmix rf_p rf_n tail_a tail_b ib_mix mix_en anp_mixer
+xout rf_p rf_n vmix ant_p ant_n bench_output
 cwp lf_p 0 25f
 cwn lf_n 0 25f
 

@@ -12,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 POST = os.path.join(HERE, "..", "benches", "post")
 sys.path.insert(0, POST)
 import pulsegen_post  # noqa: E402
+import txmeasure  # noqa: E402
 from txmeasure import MeasureError  # noqa: E402
 
 STEP = 2e-12
@@ -45,6 +46,35 @@ def train(bits, scales=None, stop=None):
     return {"time": time, "lf": lf, "clk": clk, "data": data, "gen_en": gen_en}
 
 
+def monocycle(time, centre, tau=1.0 / (2 * math.pi * 500e6)):
+    """Gaussian monocycle of unit scale, positive lobe first, whose spectrum peaks at 1 / (2 pi tau)."""
+    x = (time - centre) / tau
+    return -x * np.exp(-x * x / 2)
+
+
+def doublet(time, centre, width=LOBE):
+    """Rectangular doublet of two lobes of the given width, positive lobe first."""
+    return (np.where((time >= centre - width) & (time < centre), 1.0, 0.0)
+            - np.where((time >= centre) & (time < centre + width), 1.0, 0.0))
+
+
+def spectrum_of(lf, time, centre):
+    return txmeasure.single_period_spectrum(time, lf, centre - 1e-9, period=2e-9, step=1e-12)
+
+
+def shaped_train(shapes):
+    """A train like train() whose pulses are Gaussian monocycles ('g') or rectangular doublets ('r')."""
+    wave = train([1] * len(shapes))
+    time = wave["time"]
+    lf = np.zeros_like(time)
+    for index, shape in enumerate(shapes):
+        centre = FIRST_LAUNCH + 2e-9 * index + 0.2e-9 + LOBE
+        pulse = monocycle(time, centre) if shape == "g" else doublet(time, centre)
+        lf += HEIGHT * pulse
+    wave["lf"] = lf
+    return wave
+
+
 def write(path, wave):
     names = ["time", "lf", "clk", "data", "gen_en"]
     rows = np.column_stack([wave[name] for name in names])
@@ -63,6 +93,48 @@ def test_balanced_train():
     assert figures["null_lf_db"] == pytest.approx(22.75, abs=0.3)
     # two 0.5 ns rectangles peak at 0.371 / 0.5 ns
     assert figures["peak_mhz"] == pytest.approx(742.0, abs=15.0)
+
+
+def test_gaussian_monocycle_peak_and_sidelobe():
+    time = np.arange(0, 10e-9, STEP)
+    frequency, magnitude = spectrum_of(monocycle(time, 5e-9), time, 5e-9)
+    peak, sidelobe = pulsegen_post.spectrum_figures(frequency, magnitude)
+    print(f"Gaussian monocycle: peak {peak / 1e6:.1f} MHz, sidelobe {sidelobe:.2f} dB under")
+    # 1 / (2 pi tau) is 500 MHz, the 2 ns window moves it by a few MHz
+    assert peak == pytest.approx(500e6, abs=10e6)
+    assert sidelobe > 40.0
+
+
+def test_rectangular_doublet_sidelobe():
+    # |H| goes as sin(x)^2 / x with x = pi f w: the peak is at x = 1.1656 and the highest level
+    # above four times it sits at x = 4.662, 10.60 dB under the peak
+    time = np.arange(0, 10e-9, STEP)
+    frequency, magnitude = spectrum_of(doublet(time, 5e-9), time, 5e-9)
+    peak, sidelobe = pulsegen_post.spectrum_figures(frequency, magnitude)
+    print(f"rectangular doublet: peak {peak / 1e6:.1f} MHz, sidelobe {sidelobe:.2f} dB under")
+    assert peak == pytest.approx(0.371 / LOBE, rel=0.01)
+    assert sidelobe == pytest.approx(10.60, abs=0.1)
+
+
+@pytest.mark.parametrize("shapes", [["g", "r", "g", "g"], ["g", "g", "g", "r"], ["r", "g", "g", "g"]])
+def test_worst_sidelobe_of_a_train(shapes):
+    figures, notes = pulsegen_post.measure(shaped_train(shapes), VDD, 4)
+    print("\n".join(notes))
+    assert figures["sidelobe_db"] == pytest.approx(10.6, abs=0.5)
+
+
+def test_smooth_train_sidelobe():
+    figures, _ = pulsegen_post.measure(shaped_train(["g", "g", "g", "g"]), VDD, 4)
+    assert figures["sidelobe_db"] > 35.0
+    assert figures["peak_mhz"] == pytest.approx(500.0, abs=15.0)
+
+
+def test_spectrum_without_a_peak_fails():
+    frequency = np.linspace(0, 10e9, 1001)
+    with pytest.raises(MeasureError, match="no peak"):
+        pulsegen_post.spectrum_figures(frequency, np.exp(-frequency / 1e9))
+    with pytest.raises(MeasureError, match="not finite"):
+        pulsegen_post.spectrum_figures(frequency, np.full_like(frequency, np.nan))
 
 
 def test_known_window_area():
@@ -94,6 +166,7 @@ def test_file_round_trip(tmp_path):
                              "--vdd", str(VDD), "--bits", "4"], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "bits_ok = 4" in result.stdout
+    assert "sidelobe_db = " in result.stdout
 
 
 # Inputs that must fail

@@ -29,6 +29,19 @@ def window_integrals(time, value, start, stop):
     return float(np.sum(values) * STEP), float(np.sum(np.abs(values)) * STEP)
 
 
+def spectrum_figures(frequency, magnitude):
+    """Peak frequency, and how far in dB every level above four times it stays under the peak."""
+    if frequency.size < 2 or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the spectrum is empty or not finite")
+    index = int(np.argmax(magnitude))
+    peak = float(frequency[index])
+    above = frequency > 4.0 * peak
+    if peak <= 0.0 or not np.any(above) or magnitude[index] <= 0.0:
+        raise MeasureError("the spectrum has no peak above DC to judge a sidelobe against")
+    highest = float(np.max(magnitude[above]))
+    return peak, float(20.0 * math.log10(magnitude[index] / max(highest, 1e-30)))
+
+
 def first_lobe(time, lf, launch, span=1.5e-9):
     """Sign and height of the first and second lobes after a launch, or None when no pulse is there."""
     inside = (time >= launch) & (time <= launch + span)
@@ -67,7 +80,7 @@ def measure(wave, vdd, bits_expected=None):
 
     figures = {}
     notes = []
-    depths, areas, lobes, peaks = [], [], [], []
+    depths, areas, lobes, peaks, sidelobes = [], [], [], [], []
     good = 0
     largest = max(float(np.max(np.abs(lf[(time >= launch) & (time <= launch + 1.5e-9)])))
                   for _, launch, _ in sent)
@@ -89,17 +102,18 @@ def measure(wave, vdd, bits_expected=None):
         ok = present and sign == (1 if bit else -1) and lobe > 0.25 * largest
         good += int(ok)
 
-        # Baseband spectral peak
+        # Baseband spectral peak and the highest level above four times its frequency
         frequency, magnitude = txmeasure.single_period_spectrum(time, lf, start, period=PERIOD, step=STEP)
-        peak = float(frequency[np.argmax(magnitude)])
+        peak, sidelobe = spectrum_figures(frequency, magnitude)
 
         depths.append(depth)
         areas.append(area)
         lobes.append(lobe)
         peaks.append(peak)
+        sidelobes.append(sidelobe)
         notes.append(f"pulse {index + 1} (bit {bit}): null {depth:.2f} dB, net area {area:.2f} %, "
                      f"lobes +{positive * 1e3:.1f} -{negative * 1e3:.1f} mV, peak {peak / 1e6:.0f} MHz, "
-                     f"{'ok' if ok else 'wrong'}")
+                     f"sidelobe {sidelobe:.1f} dB under, {'ok' if ok else 'wrong'}")
 
     # Tail of the last pulse where the next window would begin
     tail_time = last_launch + offset + PERIOD / 2
@@ -110,6 +124,7 @@ def measure(wave, vdd, bits_expected=None):
     figures["lobe_mv"] = min(lobes) * 1e3
     figures["bits_ok"] = good
     figures["peak_mhz"] = float(np.median(peaks)) / 1e6
+    figures["sidelobe_db"] = min(sidelobes)
     figures["tail_pct"] = 100.0 * tail / largest
     notes.append(f"windows start {(offset - PERIOD / 2) * 1e9:.3f} ns after each launch")
     return figures, notes
@@ -139,7 +154,7 @@ def main():
         return 1
     for line in notes:
         print(f"  {line}")
-    for name in ("null_lf_db", "area_pct", "lobe_mv", "bits_ok", "peak_mhz", "tail_pct"):
+    for name in ("null_lf_db", "area_pct", "lobe_mv", "bits_ok", "peak_mhz", "sidelobe_db", "tail_pct"):
         print(f"{name} = {figures[name]:.4g}")
     return 0
 
