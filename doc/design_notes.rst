@@ -289,6 +289,32 @@ Bias loop phase margin
    The first loop gain run of anp_bias gave 35 degrees of phase margin at tt, which matches the
    two damped cycles seen after a supply step. See the series zero above.
 
+Generator locked to the clock, attempt 1
+   A delay-locked loop set the delay cells' starving current: a replica line of four anp_delay
+   cells launched for two periods of every four by a Johnson counter, a detector that drives
+   up while the reference edge one period later leads the replica and down otherwise, and a
+   charge pump of 40 uA onto 0.25 pF. The detector cannot pair the launching edge, and a replica
+   edge later than two periods only drives the loop faster, so it cannot lock to two periods.
+   The push and pull gates were driven through inverters starved from the loop's current, and a
+   96 fF capacitor with about 650 ohm of rppd added a second output pole. On the schematic the
+   LF peak was 550.5 MHz at tt, the loop locked 0.12 to 0.16 us after the supply ramp at tt and
+   slow, and the whole transmitter at tt sent 8 of 8 bits with a null of 23.86 dB (against
+   30.4 dB with the present generator). The attempt was not taken into the design, because its
+   sidelobe was 19.5 dB at tt and 18.1 dB at fast against 25 dB, its loop settled into a 95 ps
+   limit cycle at fast, and the pulsegen bench's operating point failed at slow. Raising the
+   pull current by 1.2 or 1.4 times, which the narrower lobes' area needs, left the OTA loop
+   with no unity-gain crossing at slow. Two fixed output poles alone reached 21.7 to 23.5 dB of
+   sidelobe with tails of 4.5 to 7.4 % into the next window.
+
+Residual LO measurement
+   The residual after calibration was first taken as the peak of the whole idle waveform at the
+   load. In mismatch that waveform carries a 2f_LO tone from the quad that no trim code
+   reaches and that does not fill the null, so the figure read -35.5 to -43.6 dB in the first
+   cut's samples whatever the code. The residual is now the peak amplitude of the feed-through
+   tone at the window's own LO frequency, as the residual LO is defined. The peak of the whole
+   idle waveform (residual_peak_db) and its 2f_LO tone (residual_2lo_db) are printed beside it
+   and recorded in the README, and the harmonic floor stands on the pending list.
+
 Calibration in mismatch
 -----------------------
 
@@ -582,6 +608,19 @@ takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cu
 
 Open points
 -----------
+
+Mixer headroom at slow
+   With the LO frozen at a crossing (both quad gates at vdd), the lobe at its peak (lf_p and
+   lf_n at 0.82 V plus and minus 0.15 V) and the code at 0, 16 and 31, the low-side tail node
+   falls to 0.06 to 0.08 V at slow, where the tail device is 46 to 65 mV short of saturation, the
+   DAC units up to 97 mV short, and the high-side transconductor up to 81 mV short
+   (benches/review/headroom.sp on the schematic, ``make review-corners``). At tt the tail is
+   39 mV short and the transconductor 1.4 mV; at fast all but the DAC units hold. The first
+   cut's smaller DAC the shortfalls at slow were 46 mV (tail) and 70 mV (transconductor). Wider quad and transconductor devices and a higher
+   lf common mode each move one margin at the other's cost, and no size change brought both
+   above zero at 1.08 V. The tx rows hold at slow, where the lobes compress a little at their
+   peaks. In the tx run at slow the lf common mode is 0.754 V and the tail nodes sit at about
+   0.08 V even between pulses.
 
 Sampler load after ready
    With hold_en low the sampler still loads each side of the primary by about 73 fF and 1.46 kohm

@@ -4,8 +4,10 @@ Design review
 The architecture plan was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through the plan by hand and reported ten distinct faults (R1 to R10).
 A second reading of the plan and the specification found four more cases (C1 to C4). Each was
-fixed in the plan or the design, and each is covered by a test or a run listed here. Figures come
-from the schematic. Runs marked "not yet run" are on the pending list.
+fixed in the plan or the design, and each is covered by a test or a run listed here. The first cut
+was then reviewed (F1 to F6), the requirements for closing the corners were read again (V1 to V5),
+and the revised plan was reviewed once before its design (G1 to G9). Figures come from the
+schematic unless a line says extracted. What is not fixed stands on the pending list.
 
 Findings
 --------
@@ -57,8 +59,11 @@ Findings
        LO crossing and starved the tails at the slow corner.
      - blocks the specification at slow
      - Quad gates at the tank's DC (vdd), transconductor gates at 0.82 V.
-     - tx swing and null_depth at slow pass in signoff run. The operating point at slow with the
-       LO frozen at a crossing: not yet run.
+     - tx swing and null_depth at slow pass in signoff run. The operating point with the LO frozen
+       at a crossing and the lobe at its peak (benches/review/headroom.sp, ``make
+       review-corners``, schematic) shows that the fix is not enough: at slow the low-side tail is
+       up to 65 mV and the high-side transconductor up to 81 mV short of saturation. On the
+       pending list (mixer_headroom), with the analysis in the design notes.
    * - R6
      - The null budget summed its terms wrongly and left out the monocycle's own slope.
      - costs margin
@@ -90,7 +95,10 @@ Findings
      - One reference on rppd feeds the tails, the DAC unit and the pulls.
      - bias_start at every corner (reference current 20.8, 19.8 and 18.3 uA at slow, tt and fast
        in the bias bench); tx swing and residual_lo at slow and fast in signoff run. The 10-sample
-       mismatch tx run at fast: not yet run.
+       mismatch tx run at fast (``make review-corners``, extracted mixer and DAC, before the hold
+       common-mode fix) finished 6 samples within the 30-minute run limit on a loaded host: f_LO
+       tone after calibration -37.8 to -65.4 dB, idle waveform peak -29.9 to -31.9 dB, null 19.6
+       to 25.5 dB, swing 280 to 305 mVpp. The other 4 samples were not measured (pending list).
    * - C1
      - The next bit's rising edge flipped the steering while lobe 2 was still driven, most at
        slow or with a wide pw code, which fills the null by net area.
@@ -119,6 +127,210 @@ Findings
      - rst_n must stay low for at least 1 us after the supplies are valid and clk is running
        (port table in the README).
      - bias_start: the reference settles within 0.058 us at tt after a 100 ns supply ramp.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review, and its waveforms were examined (F1 to F6). Each
+finding is listed with its fix and the run that covers it. Figures come from the schematic
+unless a line says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - F1
+     - The lobes are flat-topped, 0.50 ns at tt, so the LF spectrum peaks at 731 MHz against the
+       design point near 500 MHz, with its first sidelobe only 14.7 dB under the peak. The lobes
+       span 0.43 to 0.65 ns over the corners.
+     - misses the design point
+     - Not fixed. One attempt was built and not taken into the design: a delay-locked loop on a
+       replica line of four delay cells, a charge pump of 40 uA onto 0.25 pF and ramp-driven
+       push and pull gates with a second output pole. It placed the peak at 550.5 MHz at tt and
+       locked in 0.12 to 0.16 us, but its sidelobe was 19.5 dB at tt and 18.1 dB at fast, its
+       loop settled into a 95 ps limit cycle at fast, its operating point failed at slow, and the
+       whole transmitter's null fell from 30 to 23.9 dB at tt. The design notes record it.
+     - generator_peak and generator_sidelobe rows (pulsegen bench), on the pending list with
+       their figures.
+   * - F2
+     - In 10 mismatch samples the residual after calibration ended at -35.5 to -43.6 dB whatever
+       the code, and calibration made two samples worse.
+     - defeats the calibration
+     - The trim step is four times larger. The sweep of every sample found no quadrature floor
+       and no systematic detector offset. The comparator compared near 0.75 V of hold common
+       mode instead of 0.6 V, so the hold nodes are now biased at 0.6 V (anp_holdbias). The
+       floor of the first cut's figure was a 2f_LO tone that no code reaches, so the residual
+       is now the feed-through tone at f_LO, and the peak of the idle waveform and its 2f_LO
+       tone are reported beside it.
+     - make mismatch-sweep (design notes, Calibration in mismatch): 8 of 10 samples within
+       0.4 dB of their sweep's best, samples 1 and 9 one code away and on the pending list;
+       residual_lo_mismatch row.
+   * - F3
+     - vtune was held at 0.7 V, which put f_LO at 4.93 GHz at fast, off the WLAN band, with 7 %
+       of swing margin.
+     - margin, and the operating point
+     - The tx bench searches vtune for 5.300 GHz at each corner, and prints f_LO.
+     - tx bench: see the results in the README.
+   * - F4
+     - The shared bias loop had no stability run.
+     - a requirement not shown
+     - Loop gain by a series voltage injection at the M2 gate. The first run showed 35 degrees of
+       phase margin, and a 2.5 kohm series resistor with the compensation capacitor now gives 71
+       to 78 degrees.
+     - bias_loop_stability row (bias_loop bench, at least 60 degrees) at every corner.
+   * - F5
+     - The pulsegen and ota_loop benches loaded the generator with ideal 1.6 mA sinks.
+     - ideal element beside an IP block
+     - Both benches load lf_p and lf_n with anp_mixer fed from anp_bias, its outputs into the
+       bench output network.
+     - pulsegen and ota_loop benches.
+   * - F6
+     - One tx run took 16 to 20 CPU-minutes on a 2.0 GHz host, and the whole CI run 43 minutes
+       on 8 cores there.
+     - CI can fail on a slower machine
+     - The CPU time is a budget of at most 25 first-cut tx runs. The review runs left CI for
+       ``make review``, the drawn cells are simulated from merged extractions, and the sweep
+       is one run per corner.
+     - CPU times in the design notes (Run times).
+
+Review of the revised requirements
+----------------------------------
+
+The requirements for closing the corners were read once more, by hand, for requirements that
+contradict each other, the physics or the tools. Five faults were found (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - V1
+     - The extracted view multiplies devices, a vtune search per sample runs the whole netlist
+       again, and a lock run of the generator costs about three tx runs, so a one-third CPU cut
+       cannot hold.
+     - CI cannot finish on a slow 2-core host
+     - The budget is at most 25 first-cut tx runs of CPU on the same host. The drawn cells are
+       simulated from merged-finger extractions. The search runs on the nominal models, and the
+       lock bench runs the loop alone.
+     - Merged extraction: the mixer has 18 devices (178 with every finger) and the DAC 43 (194).
+       CPU times in the design notes (Run times).
+   * - V2
+     - A delay-locked loop sets the lobe width, not its shape. Rectangular lobes into one pole
+       stay near -15 dB above four times the peak.
+     - wastes effort
+     - Width by the lock, shape by the shaping stage.
+     - generator_sidelobe row (pulsegen bench) at every corner.
+   * - V3
+     - A pulse that leaves 1 % of its energy in the next period can still fill the null to 16
+       or 17 dB after an opposite neighbour.
+     - a compliant pulse could fail the null row
+     - The generator is judged by generator_null with equal and opposite neighbours.
+     - generator_null row (pulsegen bench) at every corner.
+   * - V4
+     - Two-phase accumulation with the LO swapped cannot settle in 8 ns a bit and leaves the
+       comparator's offset untouched.
+     - wastes effort
+     - A larger LSB first, then auto-zero or an offset trim only if the detector's error still
+       exceeds half an LSB.
+     - The DAC step is four times larger (47.5 uA a code, trimdac bench). The mismatch sweep
+       (make mismatch-sweep) measures the detector's error.
+   * - V5
+     - With a quadrature floor the SAR settles on the sensing axis, up to 1 or 2 LSB from the
+       sweep's best code, while the residual loses only about 0.1 dB.
+     - a sound design would miss a code-based aim
+     - Each sample's residual is aimed within 1 dB of its sweep's best, with the code difference
+       explained.
+     - make mismatch-sweep, table in the design notes.
+
+Review of the revised plan
+--------------------------
+
+The revised plan (the generator locked and ramp-driven, a four times larger trim step, the LO
+on channel 60 and the drawn core) was reviewed once before design, by hand, against the
+specification alone. Nine faults were reported (G1 to G9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - G1
+     - The plan quotes no tuning range at the corners, and vtune 0.7 V gave 5.68 GHz at slow and
+       4.93 GHz at fast, so channel 60 might lie outside a corner's range.
+     - blocks the specification
+     - None needed. The reviewer had no measured ranges. The tuning bench measured 4.83 to 5.91
+       GHz at slow and 4.63 to 5.56 GHz at fast, which hold 5.3 GHz.
+     - tuning rows at every corner; the tx bench's search found vtune 0.690, 0.488 and 0.922 V
+       at tt, slow and fast.
+   * - G2
+     - A delay-locked loop with a 0.67 us time constant needs about 3 us to lock, which a 95 ns
+       transmitter run cannot afford.
+     - blocks the specification
+     - Lock fast, within the calibration in which the generator is idle.
+     - Attempt 1 (F1) locked 0.12 to 0.16 us after the supply ramp with 40 uA onto 0.25 pF, but
+       settled into a limit cycle at fast. Not taken into the design.
+   * - G3
+     - Triangle lobes locked to a third of the period peak near 600 to 640 MHz.
+     - costs margin
+     - Lobes of about 0.8 ns.
+     - Attempt 1 (F1) reached 550.5 MHz with lobes of about 0.65 ns. The present generator gives
+       724.5 MHz (generator_peak row, pending).
+   * - G4
+     - Triangle lobes at the same peak current lose area, so the swing could fall under
+       250 mVpp at fast.
+     - blocks the specification
+     - Raise the peak pull current.
+     - Attempt 1 (F1) could not: 1.2 or 1.4 times the pull current left the OTA loop with no
+       unity-gain crossing at slow. The present generator keeps its lobes, and the tx swing is
+       in the README.
+   * - G5
+     - Half an old LSB plus three sigma of detector error explains at most -45 dB, so the
+       -35.5 dB floor after calibration is a quadrature part or a systematic detector offset that
+       a larger step does not remove.
+     - costs margin
+     - Sweep each mismatch sample first and separate the in-phase and quadrature parts.
+     - make mismatch-sweep (F2).
+   * - G6
+     - The plan gave the DAC's full scale as 63 units, 1.5 mA. Five binary bits make 31 units,
+       744 uA, and at an end code one tail carries 2.34 mA.
+     - costs margin
+     - The full scale is 31 units of 24 uA plus the half-unit, 756 uA. The headroom is checked
+       at slow with the lobe at its peak.
+     - headroom deck (R5 below).
+   * - G7
+     - A netlist writer of the project's own duplicates Magic's merge option, and keeping only
+       half of Magic's capacitance could understate the LO-to-RF coupling.
+     - wastes effort, costs margin
+     - Magic's own ``ext2spice merge aggressive`` merges the fingers. layout/merged_netlist.py
+       only orders the ports, names the devices as the schematic does and drops dummies. Every
+       coupling capacitance is kept.
+     - The merged netlists keep all of Magic's 429 fF (mixer) and 755 fF (DAC) of wiring.
+   * - G8
+     - An 8 ns search measures the LO while its amplitude still settles, about five cycles per
+       step.
+     - costs margin
+     - The search measures ten periods from 8.5 ns, 8 ns after the enable, at the transmitter
+       run's 2 ps step, and clamps vtune to 0.1 to 1.1 V.
+     - tx at tt: 5.3012 GHz in the search, 5.301 GHz in the burst.
+   * - G9
+     - 25 first-cut tx runs are at least 37.5 CPU-minutes on the fastest host, and an
+       exhaustive sweep of separate runs would cost about 50 tx runs.
+     - wastes effort
+     - The sweep steps the code inside one run per sample.
+     - make mismatch-sweep; CPU times in the design notes.
 
 Figures of the review runs
 --------------------------
