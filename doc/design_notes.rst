@@ -606,6 +606,87 @@ The null depth of the mismatch samples was not measured again: the tx bench with
 takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cut's worst was
 22.7 dB.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside
+CI, by ``make crossings`` (benches/review/crossings.toml, the drawn mixer and DAC extracted and
+the rest schematic, nominal models). The corners are slow_hot (ss, 1.08 V, 85 C, wcs passives),
+fast_low (ff, 1.08 V, 85 C, bcs passives), ss_bcs (ss MOS with bcs passives, 1.2 V, 27 C) and
+ff_wcs (ff MOS with wcs passives, 1.2 V, 27 C). Every block works at every crossing, and every
+row that the blocks meet at tt, slow and fast is met there too. The generator's peak and
+sidelobe miss there as they do at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_low
+     - ss_bcs
+     - ff_wcs
+   * - Bias reference current (uA)
+     - 19.1
+     - 18.2
+     - 25.9
+     - 15.8
+   * - Bias start-up (us)
+     - 0.049
+     - 0.059
+     - 0.038
+     - 0.049
+   * - Bias loop phase margin (degrees)
+     - 78.8
+     - 78.5
+     - 77.0
+     - 65.9
+   * - OTA phase margin (degrees)
+     - 166.9
+     - 109.0
+     - 136.0
+     - 101.1
+   * - Generator null, lf times an ideal LO (dB)
+     - 28.8
+     - 30.3
+     - 29.8
+     - 28.9
+   * - Generator bits, LF peak (MHz), sidelobe (dB)
+     - 8, 597, 14.7
+     - 8, 787, 14.0
+     - 8, 798, 15.0
+     - 8, 655, 13.7
+   * - Window net area (%)
+     - 2.63
+     - 1.07
+     - 2.26
+     - 1.44
+   * - Trim DAC step (uA), DNL (LSB)
+     - 44.5, 0.001
+     - 45.6, 0.000
+     - 59.7, 0.001
+     - 39.8, 0.000
+   * - VCO range (GHz)
+     - 4.87 to 5.94
+     - 4.67 to 5.70
+     - 4.83 to 5.86
+     - 4.63 to 5.67
+   * - Wake (ns)
+     - 2.02
+     - 1.07
+     - 1.69
+     - 1.14
+   * - Comparator, nominal offset (mV)
+     - 0.004
+     - -0.006
+     - 0.002
+     - -0.007
+
+The trim step follows the reference current, which follows the rppd sheet resistance, so it
+spans 39.8 to 59.7 uA over the passive crossings, while the pulse amplitude, set by the same
+reference and rppd loads, moves with it. The OTA's loop gain falls to 0.2 dB at slow_hot (9.1 dB
+at tt), so the hold node is held mostly by its 4 pF there. The offset bench ran its nominal
+sample only, so it shows the comparator working, not its mismatch.
+
 Open points
 -----------
 
