@@ -683,8 +683,8 @@ sidelobe miss there as they do at the corners.
 
 The trim step follows the reference current, which follows the rppd sheet resistance, so it
 spans 39.8 to 59.7 uA over the passive crossings, while the pulse amplitude, set by the same
-reference and rppd loads, moves with it. The OTA's loop gain falls to 0.2 dB at slow_hot (9.1 dB
-at tt), so the hold node is held mostly by its 4 pF there. The offset bench ran its nominal
+reference and rppd loads, moves with it. The OTA's loop gain at low frequency falls to 0.2 dB at
+slow_hot, against 9.1 dB at tt (ota_loop bench), which has not been followed further. The offset bench ran its nominal
 sample only, so it shows the comparator working, not its mismatch.
 
 Open points
