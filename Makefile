@@ -20,7 +20,7 @@ MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trim
 
 # Install the Python packages the measurements import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
 all: netlists cosim layout extracted
 
