@@ -718,14 +718,43 @@ Hold settling
 Run times
 ---------
 
-One tx run at typical (95 ns of calibration, wake and burst, about 108 ns in all) takes 1 min 34 s
-to 1 min 53 s of CPU time on one thread of this machine (``signoff sim ... tx --corner tt
---samples 0``). Most of the time goes to the 2 ps steps that the 5.3 GHz LO needs over the whole
-run. A whole ``signoff run`` took 5 min 0 s of wall time and 38 min 53 s of CPU time on 8 cores,
-of which the 13 tx runs (three corners and ten mismatch samples) are about 23 min. The whole
-``.ci/run`` on a clean clone with an empty HOME (build, tests and ``signoff run``) took 343 s of
-wall time on 8 cores. On a 2-core machine the same CPU time would take roughly 20 to 25 minutes.
+All times below are CPU times on an Intel Xeon at 2.00 GHz with 8 cores. One tx run of the
+first cut at typical (95 ns of calibration, wake and burst, about 108 ns in all) took 17.0
+CPU-minutes alone (``signoff sim ... tx --corner tt --samples 0``). The tx bench now adds a
+vtune search of 3.1 to 3.9 CPU-minutes, and its transmitter run on the extracted mixer and DAC
+took 13.9 to 14.1 CPU-minutes, so a whole tx bench run took 17.1 CPU-minutes at tt and 17.9 at
+slow. The extracted netlists did not slow the run, because the merged mixer has the
+schematic's 18 devices and the merged DAC 43 against its schematic's 100.
+
+The whole ``signoff run signoff/anknotchpulse.toml`` of the landed first cut was not timed on
+this host (its ``.ci/run`` took 1356 s of wall time here). After the extracted view went in, the
+``.ci/run`` on a clean clone with an empty HOME timed each configuration (its own output):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall time
+     - CPU time
+   * - signoff/anknotchpulse.toml
+     - 2831 s
+     - 22018 s user and 91 s system (368.5 minutes)
+   * - signoff/anp_mixer.toml
+     - 14 s
+     - 42 s
+   * - signoff/anp_trimdac.toml
+     - 140 s
+     - 420 s
+
+The whole run is 375 CPU-minutes, 22 first-cut tx runs against the budget of 25. By the times
+that the command benches log for each ngspice run, the 13 tx runs (three corners and ten
+mismatch samples, search included) take about 262 of them, the three cal_sweep runs about 56,
+and the other benches together about 57. The review runs are no longer part of CI (``make
+review``). On a 2-core host of the same speed the run would take about 190 minutes, over CI's
+120, so such a host needs a faster processor or the mismatch samples shared out.
 
 On a 2.0 GHz host shared with other runs (about 7 busy cores), one sample of ``make
 mismatch-sweep`` (132 ns) took 1313 to 1668 s of CPU, and the calibration alone (68 ns) about
 800 s. One cal_sweep run at typical (120 ns) took 1428 s, about 1.1 tx runs on the same host.
+Eight tx runs in parallel on this host with other work took more than 30 minutes each, so the tx
+and cal_sweep benches allow 60.

@@ -23,7 +23,7 @@ def plot(wave, figures, path):
     top.plot(time[inside] * 1e9, wave["vout"][inside] * 1e3, linewidth=0.6)
     top.set_xlabel("time (ns)")
     top.set_ylabel("load voltage (mV)")
-    top.set_title("8-bit burst at the antenna, schematic at typical")
+    top.set_title("8-bit burst at the antenna at typical, extracted mixer and trim DAC")
 
     # Show the spectrum of the pulse with the shallowest null
     launch = sent[figures["worst_pulse"]][1]

@@ -15,31 +15,46 @@ anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP S
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run signoff/anknotchpulse.toml` that `.ci/run` makes on this tree, which simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of this tree, on 8 cores of a 2.0 GHz host. It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench simulates their extracted netlists (capacitance only). The other blocks are schematics. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Bits sent with the right polarity | 8 of 8 | 8 | 8 | 8 | tx |
-| Null depth, worst of the 8 pulses | at least 15 dB | 30.1 dB | 24.6 dB | 27.4 dB | tx |
-| Residual LO after calibration | at most -30 dB | -60.7 dB | -62.7 dB | -59.2 dB | tx |
-| Residual LO after calibration, 10 mismatch samples | at most -30 dB | -35.5 dB worst | | | tx |
-| Residual LO before calibration (mid-code) | reported | -51.6 dB | -54.3 dB | -51.3 dB | tx |
-| Calibrated code | | 15 | 15 | 15 | tx |
-| Swing at the 100 ohm load | at least 250 mVpp | 327 mVpp | 382 mVpp | 269 mVpp | tx |
-| Average power in a 500 Mpulse/s burst | at most 20 mW | 7.36 mW | | | tx |
-| Wake to within 1 dB | at most 5 ns | 1.16 ns | 1.99 ns | 1.25 ns | wake |
-| Tuning range, vtune 0.1 to 1.1 V | 5.0 to 5.6 GHz (tt), 5.2 to 5.4 GHz | 4.73 to 5.77 GHz | 4.83 to 5.91 GHz | 4.63 to 5.56 GHz | tuning |
-| Comparator offset sigma, 30 samples | at most 1 mV | 0.758 mV | | | offset |
-| OTA phase margin | at least 60 degrees | 103 | 135 | 101 | ota_loop |
-| Generator null, lf times an ideal LO, worst pulse | at least 22 dB (own row) | 31.6 dB | 28.7 dB | 27.4 dB | pulsegen |
-| Bias reference settling after a supply ramp | at most 1 us | 0.058 us | 0.067 us | 0.109 us | bias_start |
-| SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 1 LSB | 0 LSB | cal_sweep |
+| Figure | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Bits sent with the right polarity | 8 of 8 | 8 | 8 | 8 | tx | extracted mixer and DAC |
+| Null depth, worst of the 8 pulses | at least 15 dB (20 dB stretch) | 29.1 dB | 23.9 dB | 25.8 dB | tx | extracted mixer and DAC |
+| Residual LO after calibration (f_LO tone) | at most -30 dB | -46.4 dB | -44.6 dB | -45.2 dB | tx | extracted mixer and DAC |
+| Residual LO after calibration, 10 mismatch samples | at most -30 dB | -41.3 dB worst | | | tx | extracted mixer and DAC |
+| Null depth, 10 mismatch samples | reported | 20.4 dB worst | | | tx | extracted mixer and DAC |
+| Residual LO before calibration (mid-code) | reported | -40.7 dB | -44.3 dB | -40.0 dB | tx | extracted mixer and DAC |
+| Peak of the idle waveform after calibration | reported | -32.4 dB | -33.8 dB | -30.9 dB | tx | extracted mixer and DAC |
+| 2f_LO tone after calibration | reported | -34.5 dB | -35.9 dB | -32.4 dB | tx | extracted mixer and DAC |
+| Calibrated code | | 15 | 16 | 15 | tx | extracted mixer and DAC |
+| vtune for 5.300 GHz, f_LO in the burst | | 0.695 V, 5.298 GHz | 0.494 V, 5.298 GHz | 0.928 V, 5.298 GHz | tx | extracted mixer and DAC |
+| Swing at the 100 ohm load | at least 250 mVpp | 340 mVpp | 380 mVpp | 290 mVpp | tx | extracted mixer and DAC |
+| Average power in a 500 Mpulse/s burst | at most 20 mW | 7.94 mW | | | tx | extracted mixer and DAC |
+| Wake to within 1 dB | at most 5 ns | 0.97 ns | 1.91 ns | 1.25 ns | wake | schematic |
+| Tuning range, vtune 0.1 to 1.1 V | 5.0 to 5.6 GHz (tt), 5.2 to 5.4 GHz | 4.73 to 5.77 GHz | 4.83 to 5.91 GHz | 4.63 to 5.56 GHz | tuning | schematic |
+| Comparator offset sigma, 30 samples | at most 1 mV | 0.757 mV | | | offset | schematic |
+| OTA phase margin | at least 60 degrees | 103 | 135 | 101 | ota_loop | extracted mixer as the load |
+| Bias loop phase margin (own row) | at least 60 degrees | 78 | 71 | 78 | bias_loop | schematic |
+| Bias reference settling after a supply ramp | at most 1 us | 0.049 us | 0.034 us | 0.062 us | bias_start | schematic |
+| Generator null, lf times an ideal LO, worst pulse (own row) | at least 22 dB | 31.8 dB | 28.5 dB | 27.6 dB | pulsegen | extracted mixer as the load |
+| Generator LF peak (own row, pending) | 425 to 575 MHz at tt | 724.5 MHz | | | pulsegen | extracted mixer as the load |
+| Generator sidelobe above four times the peak (own row, pending) | at least 25 dB | 14.1 dB | 14.9 dB | 13.4 dB | pulsegen | extracted mixer as the load |
+| SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 0 LSB | 0 LSB | cal_sweep | extracted mixer and DAC |
+| Trim DAC step, DAC alone (own row) | 36 to 60 uA | 48.0 uA | 45.2 uA | 50.0 uA | trimdac (signoff/anp_trimdac.toml) | extracted |
+| Mixer swing, one lobe times the LO (own row) | at least 250 mVpp | 399.8 mVpp | 390.6 mVpp | 389.7 mVpp | mixer (signoff/anp_mixer.toml) | extracted |
 
-The tx bench holds vtune at 0.7 V, which places f_LO at 5.32 GHz at tt, 5.68 GHz at slow and 4.93 GHz at fast. The residual and the null are judged on the schematic until the mixer and trim DAC are drawn and extracted. The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
+The residual LO is the peak amplitude of the feed-through tone at f_LO, relative to the pulse's peak. The idle waveform also carries a 2f_LO tone that no trim code reaches and that does not fill the null, so its peak is reported beside it (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
 ![Burst and single-period spectrum at tt](doc/tx_burst_tt.png)
 
-The plot shows the 8-bit burst at the antenna and the spectrum of its worst pulse, from the tx bench on the schematic at tt (`make tx`).
+The plot shows the 8-bit burst at the antenna and the spectrum of its worst pulse, from the tx run at tt of the same `signoff run`, drawn by `benches/post/tx_post.py --plot`.
+
+| Mixer | Trim DAC |
+|---|---|
+| ![Mixer layout](doc/anp_mixer_layout.png) | ![Trim DAC layout](doc/anp_trimdac_layout.png) |
+
+The layouts are drawn by layout/anp_mixer.tcl (4,836 um2) and layout/anp_trimdac.tcl (5,848 um2), and the pictures by `make pictures`.
 
 ## Sign-off
 
@@ -47,14 +62,14 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## Using the design
 
-You need ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
+You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
 
 | Command | What it does |
 |---|---|
-| `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 2 minutes) |
+| `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 17 CPU-minutes on a 2.0 GHz host) |
 | `make test` | Runs the calibration logic testbench in Icarus and the tests of the project's measurements |
 
-`make review` runs the design review's sampler-loading and sensing-angle runs at typical. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
+`make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
 ### Ports of anp_tx
 
@@ -83,9 +98,10 @@ After ready, the VCO and the mixer follow tx_en. The generator stays idle for th
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells (xschem schematics, netlisted by `make netlists`) |
+| layout | Magic scripts of the drawn mixer and trim DAC (`make layout`), their merged extraction (`make extracted`) and pictures |
 | spice | Hand-written levels above them: anp_pulsegen, anp_signdet, anp_tx |
 | rtl | The calibration logic anp_cal in SystemVerilog and its d_cosim wrapper |
-| benches | ngspice decks, Tcl command benches, bench models and the Python measurements |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| benches | ngspice decks, Tcl command benches, bench models and the Python measurements; benches/review holds the crossings and review runs outside CI |
+| signoff | The sign-off configurations (the transmitter and the two drawn cells), the locked limits and the pending list |
 | tests | The logic testbench, the measurement tests and the planted faults |
 | doc | Design notes, the design review and the plots |
