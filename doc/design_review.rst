@@ -175,7 +175,8 @@ unless a line says extracted.
        of swing margin.
      - margin, and the operating point
      - The tx bench searches vtune for 5.300 GHz at each corner, and prints f_LO.
-     - tx bench: see the results in the README.
+     - tx bench in the CI run: f_LO 5.298 GHz at tt, slow and fast, swing 340, 380 and 290 mVpp
+       (1.3 dB over 250 at fast, extracted mixer and DAC).
    * - F4
      - The shared bias loop had no stability run.
      - a requirement not shown
@@ -271,10 +272,10 @@ specification alone. Nine faults were reported (G1 to G9).
      - The plan quotes no tuning range at the corners, and vtune 0.7 V gave 5.68 GHz at slow and
        4.93 GHz at fast, so channel 60 might lie outside a corner's range.
      - blocks the specification
-     - None needed. The reviewer had no measured ranges. The tuning bench measured 4.83 to 5.91
+     - None needed, because the plan quoted no measured range. The tuning bench measured 4.83 to 5.91
        GHz at slow and 4.63 to 5.56 GHz at fast, which hold 5.3 GHz.
-     - tuning rows at every corner; the tx bench's search found vtune 0.690, 0.488 and 0.922 V
-       at tt, slow and fast.
+     - tuning rows at every corner; in the CI run the tx bench's search found vtune 0.695, 0.494
+       and 0.928 V at tt, slow and fast.
    * - G2
      - A delay-locked loop with a 0.67 us time constant needs about 3 us to lock, which a 95 ns
        transmitter run cannot afford.
@@ -324,7 +325,8 @@ specification alone. Nine faults were reported (G1 to G9).
      - costs margin
      - The search measures ten periods from 8.5 ns, 8 ns after the enable, at the transmitter
        run's 2 ps step, and clamps vtune to 0.1 to 1.1 V.
-     - tx at tt: 5.3012 GHz in the search, 5.301 GHz in the burst.
+     - tx in the CI run: 5.2996, 5.3000 and 5.3000 GHz in the search, 5.298 GHz in the burst at
+       tt, slow and fast.
    * - G9
      - 25 first-cut tx runs are at least 37.5 CPU-minutes on the fastest host, and an
        exhaustive sweep of separate runs would cost about 50 tx runs.
