@@ -41,8 +41,8 @@ xload7 ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload8 ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 .control
 op
-let iref_ua = -1e6*i(vvdd)
-echo \"supply_ua = \$&iref_ua\"
+let supply_ua = -1e6*i(vvdd)
+echo \"supply_ua = \$&supply_ua\"
 ac dec 40 10 10g
 let loop = -v(xbias.sense)/v(xbias.sense_break)
 let loop_mag = mag(loop)
