@@ -95,10 +95,11 @@ Findings
      - One reference on rppd feeds the tails, the DAC unit and the pulls.
      - bias_start at every corner (reference current 20.8, 19.8 and 18.3 uA at slow, tt and fast
        in the bias bench); tx swing and residual_lo at slow and fast in signoff run. The 10-sample
-       mismatch tx run at fast (``make review-corners``, extracted mixer and DAC, before the hold
-       common-mode fix) finished 6 samples within the 30-minute run limit on a loaded host: f_LO
-       tone after calibration -37.8 to -65.4 dB, idle waveform peak -29.9 to -31.9 dB, null 19.6
-       to 25.5 dB, swing 280 to 305 mVpp. The other 4 samples were not measured (pending list).
+       mismatch tx run at fast (``make review-corners``, extracted mixer and DAC, the tree of the
+       CI run) gave in every sample 8 of 8 bits, a residual after calibration (f_LO tone) of -49.7
+       to -36.6 dB, a null of 20.2 to 25.9 dB, 285 to 310 mVpp and f_LO of 5.277 to 5.328 GHz.
+       The idle waveform's peak, which includes the 2f_LO tone, read -31.6 to -29.5 dB
+       (lo_harmonics on the pending list).
    * - C1
      - The next bit's rising edge flipped the steering while lobe 2 was still driven, most at
        slow or with a wide pw code, which fills the null by net area.
