@@ -55,6 +55,13 @@ cwire_n ind_n 0 20f
 .control
 run
 
+* write the envelope for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vlo = v(ind_p) - v(ind_n)
+let en = v(vco_en)
+wrdata wake_wave.txt vlo en
+
 * find the enable edge at half swing
 let en_half = 0.5*v(vco_en)[length(v(vco_en))-1]
 meas tran ten when v(vco_en)=$&en_half rise=1
@@ -95,6 +102,7 @@ let out = peak & ((c gt final*1.122) | (c lt final/1.122))
 let tout = vecmax(tc*out)
 let settle_ns = (tout - $t_enable)/1n
 let amp_mv = final/1m
+
 echo "settle_ns = $&settle_ns"
 echo "amp_mv = $&amp_mv"
 echo "freq_ghz = $freq_text"
