@@ -16,6 +16,7 @@ LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
 .PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
+        datasheet-runs datasheet-plots \
         test test-logic test-post clean
 
 # Install the Python packages the measurements import
@@ -105,6 +106,23 @@ mismatch-sweep: setup all
 	signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3 --out $(SWEEP_RUN)
 	$(PYTHON) benches/post/sweep_table.py $(SWEEP_RUN)/spec/mismatch_sweep > $(SWEEP_RUN)/table.md
 	cat $(SWEEP_RUN)/table.md
+
+# Run the datasheet's tuning curves at the three corners, outside CI
+datasheet-runs: setup all
+	for corner in tt slow fast; do \
+	  signoff sim benches/datasheet/datasheet.toml tuning_curve --corner $$corner \
+	    --out build/datasheet/tuning_$$corner || exit 1; done
+
+# Draw the datasheet's curves from those runs and from a signoff run of the transmitter
+SIGNOFF_RUN ?= build/signoff/anknotchpulse/spec
+DATASHEET_PLOTS := $(PYTHON) benches/post/datasheet_plots.py
+datasheet-plots:
+	$(DATASHEET_PLOTS) tuning $(foreach c,tt slow fast,$(c)=build/datasheet/tuning_$(c)/spec/tuning_curve/$(c)/tuning_curve.txt) \
+	  --out doc/tuning_curve.png
+	$(DATASHEET_PLOTS) wake $(foreach c,tt slow fast,$(c)=$(SIGNOFF_RUN)/wake/$(c)/wake_wave.txt) --out doc/wake.png
+	$(DATASHEET_PLOTS) monocycle $(SIGNOFF_RUN)/pulsegen/tt/pulsegen_wave.txt --out doc/monocycle.png
+	$(DATASHEET_PLOTS) calibration tt=$(SIGNOFF_RUN)/tx/tt $(CAL_SAMPLE) --out doc/calibration.png
+	$(PYTHON) benches/post/tx_post.py --wave $(SIGNOFF_RUN)/tx/tt/tx_wave.txt --vdd 1.2 --plot doc/tx_burst_tt.png
 
 test: setup all test-logic test-post
 

@@ -132,10 +132,20 @@ Mixer
    Each split tail is 48 fingers of 5 um, drawn as four devices of 12 fingers in two rows, ABBA
    over BAAB, so both tails share one centroid. The input pair is four devices of 8 fingers in
    one ABBA row. The quad is 32 two-finger units in two rows of M3 M4 M5 M6 M6 M5 M4 M3, with
-   lo_p on the upper gate bars and lo_n on the lower. Both LO trunks run on the left of the core
-   and both RF trunks on the right, so no LO track crosses an RF trunk. The first floorplan had
+   lo_p on the upper gate bars and lo_n on the lower. In the second row the rf tracks and the
+   quad source tracks (x_p, x_n) change places, so each LO line runs beside both sources and
+   both RF lines alike. Both LO trunks run on the left of the core, and the quad source and RF
+   trunks on the right, so no LO track crosses a source or RF trunk. The first floorplan had
    each LO trunk beside the RF trunk of its own polarity, which gave 2.36 fF from lo_p to rf_p
-   against 1.18 fF to rf_n and a static LO of 15 mV peak to peak at the antenna.
+   against 1.18 fF to rf_n and a static LO of 15 mV peak to peak at the antenna. The second had
+   the x_p trunk beside the LO trunks and x_p on the same side of each row as lo_p, which gave
+   7.53 fF from lo_p to x_p against 1.29 fF from lo_n to x_p (and 6.19 against 1.17 fF on x_n).
+   LO coupled unequally into the two quad sources is commutated into a differential 2f_LO tone,
+   -34.5 dB of the pulse peak at tt in the tx run, that no trim code cancels. With the present
+   floorplan the same tx run at tt (``signoff sim ... tx --corner tt --samples 0``, extracted
+   mixer and DAC) gave a 2f_LO tone of -47.8 dB and an idle peak of -40.6 dB after
+   calibration, against -34.5 and -32.4 dB before, with the f_LO tone at -45.4 dB and the
+   null at 28.2 dB.
 
 Trim DAC
    The 63 unit devices and one inner dummy form an 8 by 8 array inside a ring of 36 dummies.
@@ -143,7 +153,7 @@ Trim DAC
    its centroid at the centre. The tail_a switches sit in one row above the tail_b switches,
    drawn and wired alike.
 
-Extracted capacitances of the mixer (aF, from build/extracted_merged/anp_mixer.spice):
+Extracted capacitances of the mixer (fF, from build/extracted_merged/anp_mixer.spice):
 
 .. list-table::
    :header-rows: 1
@@ -151,24 +161,25 @@ Extracted capacitances of the mixer (aF, from build/extracted_merged/anp_mixer.s
    * - Pair
      - rf_p
      - rf_n
-     - tail_a
-     - tail_b
+     - x_p
+     - x_n
    * - lo_p
-     - 1184.2
-     - 1184.0
-     - 1.2
-     - below 0.1
+     - 1.192
+     - 1.191
+     - 3.683
+     - 3.678
    * - lo_n
-     - 1184.0
-     - 1183.8
-     - below 0.1
-     - 1.9
+     - 1.184
+     - 1.184
+     - 3.676
+     - 3.675
 
-The LO lines see both RF lines alike within 0.4 aF, which leaves a feed-through that the tail
-trim cannot cancel far under the residual limit. The LO to quad source capacitance is not equal
-(7.53 fF from lo_p to x_p against 6.19 fF from lo_n to x_n), because the LO tracks cross the
-x_p trunk. The mixer bench measures the static LO line at the antenna 55.7 to 59.6 dB under the
-swing of one lobe (extracted, tt, slow and fast).
+Each LO line sees both RF lines alike within 8 aF and both quad sources within 7 aF, which
+leaves a feed-through that the tail trim cannot cancel, and a 2f_LO drive, far under the
+residual limit. The quad sources see their own polarity's RF line more than the other
+(14.7 against 9.7 to 10.7 fF), which is a small feedback from the output and carries no LO.
+The mixer bench measured the static LO line at the antenna 55.7 to 59.6 dB under the swing of
+one lobe on the second floorplan (extracted, tt, slow and fast).
 
 The extracted mixer gives about 40 mV more swing than its schematic in the mixer bench (399.9
 against 355.5 mV at tt). The schematic's devices take their junction areas from the kit's

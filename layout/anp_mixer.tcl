@@ -57,10 +57,11 @@ proc positions {count pitch} {
     return $result
 }
 
-# Core trunks: the LO lines both on the left and the RF lines both on the right, so that no LO
-# track crosses an RF trunk and the two LO lines see the RF side alike
+# Core trunks: the LO lines on the left, the quad sources and RF lines on the right
+# No LO track crosses or runs beside a quad source trunk, because LO coupled unequally into
+# x_p and x_n is commutated into a differential 2f_LO tone that no trim code cancels.
 set core 17.5
-foreach {net offset} {tail_a -1.0 x_p -1.8 lo_p -2.6 lo_n -3.4 tail_b 1.0 x_n 1.8 rf_p 2.6 rf_n 3.4} {
+foreach {net offset} {tail_a -1.0 lo_p -1.8 lo_n -2.6 tail_b 1.0 x_p 1.8 x_n 2.6 rf_p 3.4 rf_n 4.2} {
     set trunk($net) [expr {$offset < 0 ? -$core + $offset : $core + $offset}]
 }
 
@@ -71,7 +72,7 @@ proc to_trunk {net y} {
     via via3 $trunk($net) $y h
 }
 set edge_left [expr {-$core - 4.2}]
-set edge_right [expr {$core + 4.2}]
+set edge_right [expr {$core + 5.0}]
 
 # Bias buses left of the core
 set bus_nets {vss ntail nref pref ib_mix mix_en mix_enb vdd}
@@ -124,15 +125,16 @@ pin lf_p metal3 $edge_left [expr {$row_p + $gate_offset}]
 pin lf_n metal3 $edge_right [expr {$row_p - $gate_offset}]
 
 # Draw the quad in two rows of two-finger units, M3 M4 M5 M6 M6 M5 M4 M3
-# The rf tracks change places in the second row, so each LO line sees both rf lines alike.
+# The rf and the source tracks change places in the second row, so each LO line, on the gate
+# bars above and below, sees both rf lines and both sources alike.
 array set quad_drain {M3 rf_p M4 rf_n M5 rf_p M6 rf_n}
 array set quad_gate {M3 top M4 bottom M5 bottom M6 top}
 array set quad_source {M3 x_p M4 x_p M5 x_n M6 x_n}
-foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} {
-    set quad_track(x_p) 1.35
+foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} outer {x_p x_n} inner {x_n x_p} {
+    set quad_track($outer) 1.35
     set quad_track($upper) 0.45
     set quad_track($lower) -0.45
-    set quad_track(x_n) -1.35
+    set quad_track($inner) -1.35
     foreach x [positions 8 1.8] name {M3 M4 M5 M6 M6 M5 M4 M3} {
         core_device $x $row $quad_w $quad_l $quad_nf $quad_track($quad_drain($name)) \
             $quad_track($quad_source($name)) $quad_gate($name)
