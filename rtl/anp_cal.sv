@@ -24,88 +24,118 @@ module anp_cal (
         DONE    = 3'd4
     } state_t;
 
-    state_t     state;
-    logic [1:0] phase;
-    logic [2:0] bit_index;
-    logic [4:0] trial;
-    logic       radio_on;
-    logic [1:0] warm_count;
-    logic [1:0] off_count;
+    state_t     state, state_next;
+    logic [1:0] phase, phase_next;
+    logic [2:0] bit_index, bit_next;
+    logic [4:0] trial, trial_next;
+    logic       radio_on, radio_next;
+    logic [1:0] warm_count, warm_next;
+    logic [1:0] off_count, off_next;
+
+    // Output registers
+    // Every pin that drives an analog block comes from its own flop, loaded with the decode
+    // of the next state, so it changes on the same edge as the state without a decode glitch.
+    logic       stepping;
+    logic       fire;
+    logic       done;
+    logic       generate_ok;
 
     // Divide clk by 4 for the SAR period
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            phase <= 2'd0;
-        else
-            phase <= phase + 2'd1;
-    end
+    assign phase_next = phase + 2'd1;
 
     // SAR from mid-code, one bit per period
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state     <= SETTLE;
-            bit_index <= 3'd4;
-            trial     <= 5'b10000;
-        end else if (phase == 2'd3) begin
+    always_comb begin
+        state_next = state;
+        bit_next   = bit_index;
+        trial_next = trial;
+        if (phase == 2'd3) begin
             case (state)
-                SETTLE: state <= PRECAL;
-                PRECAL: state <= STEP;
+                SETTLE: state_next = PRECAL;
+                PRECAL: state_next = STEP;
                 STEP: begin
                     // The comparator fired in this period: keep the bit unless the code is high
                     if (cmp)
-                        trial[bit_index] <= 1'b0;
+                        trial_next[bit_index] = 1'b0;
                     if (bit_index == 3'd0) begin
-                        state <= CHECK;
+                        state_next = CHECK;
                     end else begin
-                        trial[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
+                        trial_next[bit_index - 3'd1] = 1'b1;
+                        bit_next = bit_index - 3'd1;
                     end
                 end
-                CHECK: state <= DONE;
-                default: state <= DONE;
+                CHECK: state_next = DONE;
+                default: state_next = DONE;
             endcase
         end
     end
 
     // Radio enable after calibration
     // The radio stays on two more cycles after tx_en is seen low, so the last pulse ends first.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            radio_on   <= 1'b0;
-            warm_count <= 2'd0;
-            off_count  <= 2'd0;
-        end else if (state != DONE) begin
-            radio_on   <= 1'b1;
-            warm_count <= 2'd2;
-            off_count  <= 2'd0;
+    always_comb begin
+        radio_next = radio_on;
+        warm_next  = warm_count;
+        off_next   = off_count;
+        if (state != DONE) begin
+            radio_next = 1'b1;
+            warm_next  = 2'd2;
+            off_next   = 2'd0;
         end else if (tx_en) begin
-            radio_on  <= 1'b1;
-            off_count <= 2'd0;
+            radio_next = 1'b1;
+            off_next   = 2'd0;
             if (radio_on && warm_count != 2'd2)
-                warm_count <= warm_count + 2'd1;
+                warm_next = warm_count + 2'd1;
         end else if (radio_on) begin
             if (off_count == 2'd2) begin
-                radio_on   <= 1'b0;
-                warm_count <= 2'd0;
-                off_count  <= 2'd0;
+                radio_next = 1'b0;
+                warm_next  = 2'd0;
+                off_next   = 2'd0;
             end else begin
-                off_count <= off_count + 2'd1;
+                off_next = off_count + 2'd1;
             end
         end
     end
 
-    // Outputs
-    // gen_en follows tx_en without a register, because the generator samples it on the
-    // same rising edge as data, so the last bit is the one latched with tx_en high.
-    always_comb begin
-        vco_en  = radio_on;
-        mix_en  = radio_on;
-        gen_en  = (state == DONE) && radio_on && (warm_count == 2'd2) && tx_en;
-        hold_en = (state == STEP);
-        cmp_clk = (state == STEP) && (phase == 2'd3);
-        half    = (state == STEP);
-        ready   = (state == DONE);
-        code    = trial;
+    // Update the state and the output registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= 2'd0;
+            state       <= SETTLE;
+            bit_index   <= 3'd4;
+            trial       <= 5'b10000;
+            radio_on    <= 1'b0;
+            warm_count  <= 2'd0;
+            off_count   <= 2'd0;
+            stepping    <= 1'b0;
+            fire        <= 1'b0;
+            done        <= 1'b0;
+            generate_ok <= 1'b0;
+        end else begin
+            phase       <= phase_next;
+            state       <= state_next;
+            bit_index   <= bit_next;
+            trial       <= trial_next;
+            radio_on    <= radio_next;
+            warm_count  <= warm_next;
+            off_count   <= off_next;
+            stepping    <= (state_next == STEP);
+            fire        <= (state_next == STEP) && (phase_next == 2'd3);
+            done        <= (state_next == DONE);
+            generate_ok <= (state_next == DONE) && radio_next && (warm_next == 2'd2);
+        end
     end
+
+    // Outputs
+    // gen_en is the AND of a flop and tx_en, so it falls in the same cycle as tx_en and the last
+    // bit is the one latched with tx_en high. The generator's input buffer registers gen_en on
+    // the rising clk edge, like data, and tx_en is synchronous to clk, so a short pulse of the
+    // gate between two edges is never sampled.
+    assign vco_en  = radio_on;
+    assign mix_en  = radio_on;
+    assign gen_en  = generate_ok && tx_en;
+    assign hold_en = stepping;
+    assign cmp_clk = fire;
+    assign half    = stepping;
+    assign ready   = done;
+    assign code    = trial;
 
 endmodule
