@@ -16,7 +16,7 @@ LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
 .PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
-        test test-logic test-post clean
+        logic test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -105,6 +105,10 @@ mismatch-sweep: setup all
 	signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3 --out $(SWEEP_RUN)
 	$(PYTHON) benches/post/sweep_table.py $(SWEEP_RUN)/spec/mismatch_sweep > $(SWEEP_RUN)/table.md
 	cat $(SWEEP_RUN)/table.md
+
+# Run the calibration logic bench around the detector model
+logic:
+	tclsh benches/logic_bench.tcl
 
 test: setup all test-logic test-post
 
