@@ -16,7 +16,7 @@ LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
 .PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
-        logic test test-logic test-post clean
+        logic flow test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -109,6 +109,10 @@ mismatch-sweep: setup all
 # Run the calibration logic bench around the detector model
 logic:
 	tclsh benches/logic_bench.tcl
+
+# Run anp_cal through the stock OpenROAD flow and time it at slow and fast
+flow:
+	tclsh benches/logic_flow.tcl
 
 test: setup all test-logic test-post
 

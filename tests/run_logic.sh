@@ -9,3 +9,4 @@ awk '/^cases = [0-9]+$/ { cases = $3 } END { exit !(cases >= 32) }' build/logic/
 grep -Eq '^failures = 0$' build/logic/logic_bench.txt
 grep -Eq '^reset_unknowns = 0$' build/logic/logic_bench.txt
 echo "logic bench passed"
+tclsh tests/test_flow_figures.tcl
