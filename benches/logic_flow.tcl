@@ -80,7 +80,9 @@ report_worst_slack -min -digits 4
 report_checks -path_delay min_max -group_path_count 3 -digits 3
 puts \"electrical begin\"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-puts \"electrical end\""
+puts \"electrical end\"
+source $root/flow/anp_cal/output_sources.tcl
+check_output_sources {gen_en}"
     close $handle
     if {[catch {exec openroad -exit -no_splash -threads 1 $dir/sta_$corner.tcl > $dir/sta_$corner.log 2>@1} message]} {
         fail "OpenSTA failed at $corner, see $dir/sta_$corner.log"
@@ -101,6 +103,10 @@ puts \"electrical end\""
         fail "no electrical check in $dir/sta_$corner.log"
     }
     set electrical [expr {$electrical + [regexp -all -line {\(VIOLATED\)$} $electrical_text]}]
+    if {[regexp -all -line {^outputs decoded = \d+$} $log] != 1} {
+        fail "no output trace in $dir/sta_$corner.log"
+    }
+    regexp -line {^outputs decoded = (\d+)$} $log -> decoded
     if {[catch {
         lappend setup_slacks [worst_slack $dir/sta_$corner.log max]
         lappend hold_slacks [worst_slack $dir/sta_$corner.log min]
@@ -123,3 +129,4 @@ puts "logic_flow: $route routing, $antenna antenna, $drc DRC and $electrical sle
 puts "setup_slack_ns = [lowest $setup_slacks]"
 puts "hold_slack_ns = [lowest $hold_slacks]"
 puts "violations = [expr {$route + $antenna + $drc + $electrical}]"
+puts "outputs_decoded = $decoded"

@@ -10,3 +10,4 @@ grep -Eq '^failures = 0$' build/logic/logic_bench.txt
 grep -Eq '^reset_unknowns = 0$' build/logic/logic_bench.txt
 echo "logic bench passed"
 tclsh tests/test_flow_figures.tcl
+openroad -exit -no_splash -threads 1 tests/test_output_sources.tcl

@@ -62,12 +62,14 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## Using the design
 
-You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
+You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Verilator, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` with Yosys, OpenROAD and KLayout, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
 
 | Command | What it does |
 |---|---|
 | `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 17 CPU-minutes on a 2.0 GHz host) |
-| `make test` | Runs the calibration logic testbench in Icarus and the tests of the project's measurements |
+| `make test` | Runs the calibration logic bench in Icarus and the tests of the project's measurements |
+| `make logic` | Runs the self-checking logic bench around the detector model and prints its figures |
+| `make flow` | Runs anp_cal through the stock OpenROAD flow, then its DRC and its timing at slow and fast (about 2 CPU-minutes) |
 
 `make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
@@ -101,7 +103,9 @@ After ready, the VCO and the mixer follow tx_en. The generator stays idle for th
 | layout | Magic scripts of the drawn mixer and trim DAC (`make layout`), their merged extraction (`make extracted`) and pictures |
 | spice | Hand-written levels above them: anp_pulsegen, anp_signdet, anp_tx |
 | rtl | The calibration logic anp_cal in SystemVerilog and its d_cosim wrapper |
+| model | The real-number model of the feed-through, trim and sign detector |
+| flow | The OpenROAD flow settings and constraints of anp_cal |
 | benches | ngspice decks, Tcl command benches, bench models and the Python measurements; benches/review holds the crossings and review runs outside CI |
 | signoff | The sign-off configurations (the transmitter and the two drawn cells), the locked limits and the pending list |
-| tests | The logic testbench, the measurement tests and the planted faults |
+| tests | The measurement tests, their test inputs (tests/cases) and the planted faults |
 | doc | Design notes, the design review and the plots |
