@@ -115,6 +115,166 @@ Simulator options
    others a few mV away. The shunt leaks 1 nA per volt, which is negligible on the design's
    nanosecond time scales and against its 20 uA bias branches.
 
+Calibration logic
+-----------------
+
+Every output of anp_cal that drives an analog block comes from a flop, which is loaded with the
+decode of the next state, so the output changes on the same clock edge as the state and no decode
+of several flops can glitch. hold_en and half share one flop, and vco_en and mix_en share another.
+gen_en is the AND of a flop and tx_en, so that it falls in the same cycle as tx_en and the last bit
+sent is the one latched with tx_en high. The generator's input buffer registers gen_en on the
+rising clock edge like data, and tx_en is synchronous to clk, so a short pulse of that gate between
+two edges is never sampled. A registered gen_en would have sent one more bit after tx_en fell.
+
+The timing at the pins is the same as before the output flops went in. An Icarus run of both
+versions side by side over 50,000 clock cycles of random rst_n, tx_en and cmp (600 resets, inputs
+changed at six points of each cycle, every output compared each 0.125 ns) found no difference, and
+so did a 400 ns ngspice run of the two Verilator libraries through d_cosim and its bridges. Neither
+comparison is kept as a test, because the logic bench checks the same timing against the
+sequence.
+
+Detector model
+~~~~~~~~~~~~~~
+
+model/anp_signdet_model.sv stands for the mixer's feed-through, the trim DAC and the sign detector
+during calibration. Its real-valued inputs can be changed by a testbench from case to case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Unit
+     - Meaning
+   * - ft_i, ft_q
+     - mV
+     - LO feed-through at the output primary, in phase with the trim and in quadrature
+   * - lsb
+     - mV
+     - In-phase step of one code
+   * - angle_deg
+     - deg
+     - Angle from the trim's axis to the detector's axis
+   * - gain
+     -
+     - Hold difference per mV of residual on the detector's axis, about 2/pi
+   * - offset
+     - mV
+     - Comparator offset referred to the hold
+   * - noise_sigma
+     - mV
+     - Gaussian noise of each comparison, seeded by the SEED parameter
+   * - memory
+     -
+     - Fraction of the previous comparison's hold difference that is kept
+
+The residual is ft_i + lsb (code - 16 - half/2) in phase and ft_q in quadrature. A set bit steers
+current to tail_a, which makes cmp high in anp_tx, and the half-unit goes to tail_b, so it counts
+half an LSB down. While hold_en is high, the hold tracks gain times the residual's projection
+on the detector's axis, or zero with mix_en low. On each rising cmp_clk edge with mix_en high, the hold
+difference becomes that value plus the offset, the noise and the memory of the previous hold
+difference, and cmp takes its sign. cmp keeps its value between comparisons, like the SR latch.
+The task restart(seed) restarts the noise and clears the memory. The model also outputs the
+residual phasor (residual_i, residual_q) and the hold difference.
+
+Logic bench
+~~~~~~~~~~~
+
+benches/logic_bench.sv runs anp_cal with the model in Icarus, and benches/logic_bench.tcl compiles
+and runs it and prints its figures (``make logic``, about 1 s). It first checks the model against
+known answers (residual at codes 0, 16 and 31, hold sign and gain, angle, offset, memory, the hold
+frozen while hold_en is low, no comparison without mix_en, and the noise's sigma within 10 % over
+4,000 draws). The calibration and burst cases follow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Count
+     - Setting
+   * - Reset from power-up
+     - 1
+     - Registers unknown until rst_n falls
+   * - Every code as the target
+     - 64
+     - Zero within 0.3 LSB of each code, random lsb (2 to 4.5 mV), angle (within 15 deg),
+       quadrature (within 6 mV), gain (within 20 %), offset (within 1 mV), memory (up to 5 %)
+       and noise of 0.02 mV
+   * - End codes
+     - 4
+     - Zero at -6, -0.45, 31.45 and 40
+   * - Near a rounding boundary
+     - 16
+     - Zero within 0.05 LSB of a boundary, noise of 0.1 LSB at the hold, memory up to 8 %
+   * - tx_en during calibration
+     - 4
+     - Raised on each phase of the clk/4 divider, lowered and raised again before ready
+   * - Bursts
+     - 16
+     - tx_en raised and lowered on every pair of divider phases, 0.3 or 1.0 ns after the edge
+   * - Short gaps
+     - 3
+     - tx_en low for 1, 2 and 3 cycles in a burst
+   * - Reset in calibration
+     - 11
+     - rst_n low on every third edge of the calibration, at four points of the cycle
+   * - Reset in a burst
+     - 4
+     - rst_n low 2 to 5 cycles into a burst, with tx_en held high
+
+A monitor compares the pins with the sequence just after each rising edge and just before the
+next. Counting the rising edges after the release of rst_n, hold_en and half must be high on edges
+8 to 27 only, cmp_clk on edges 11, 15, 19, 23 and 27, and ready from edge 32. vco_en and mix_en must
+be on from edge 1 and then follow tx_en with two more edges after it is seen low. gen_en must
+follow tx_en from the third edge after a wake (the generator then latches the first bit on the
+fourth), and must be low in reset and during calibration. Each SAR decision must follow cmp, and
+the code must not change between decisions or after ready until the next reset. A calibration
+passes when its code lies within half an LSB of the detector's zero. Where a comparison came
+closer to its threshold than its own noise and memory, the largest such deviation widens that
+window, so a case near a boundary accepts either neighbour. The strict cases must also give
+their target code. The reset figure counts the outputs that are X or Z at any sample after the
+first fall of rst_n.
+
+The bench gives 123 cases, 0 failures over 71,119 checks and 0 unknown outputs. 8 of the 16
+boundary cases took the upper neighbour. The planted fault sar_reads_cmp_inverted, in which the
+SAR reads cmp the wrong way round, gives 734 failed checks.
+
+Flow
+~~~~
+
+benches/logic_flow.tcl runs the stock OpenROAD flow on anp_cal with flow/anp_cal/config.mk and
+flow/anp_cal/anp_cal.sdc (``make flow``). The flow repairs at its slow and fast library corners
+(CORNERS = slow fast) with 50 ps of setup and hold margin. The SDC sets the 2 ns clock with 50 ps
+of uncertainty, input delays of 0.2 to 0.8 ns, output delays of 0 to 0.6 ns, 10 fF loads and a 5 %
+early and late derate on cells and nets. The design has 24 flops in 2,143 um2 of cells (33 %
+utilization). After the flow, the bench times the routed design in one OpenSTA session for each
+corner with that corner's Liberty alone. The kit's extraction rules hold one RC corner, so the
+slow corner takes them 11 % up and the fast one 11 % down. It counts the router's remaining
+violations, the antenna check, KLayout's DRC of the final GDS and the slew, capacitance and fanout
+violators, and traces every output back through buffers and inverters to a flop (the
+logic_outputs row).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow (1.08 V, 125 C)
+     - 0.1165
+     - 0.1293
+   * - fast (1.32 V, -40 C)
+     - 0.3710
+     - 0.1331
+
+The worst setup path is tx_en to gen_en through the AND gate, inside the 0.8 ns and 0.6 ns port
+budgets. Routing, antenna, DRC and electrical violations are all 0. The flow took 116 s on one core
+with nothing else running and 207 s on a busy host, and the DRC and timing about 10 s more.
+
+Two things are left out. The DRC runs the kit's sg13g2_minimal deck with its global density rules
+switched off, because they hold over a whole chip after its fill. On this macro alone they give 15
+errors, every one a global density (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 and
+their fill rules). The flow's ``make lvs`` fails as installed, so the flow has no LVS.
+
 Layout of the mixer and the trim DAC
 ------------------------------------
 
@@ -228,6 +388,12 @@ First burst short of a bit
    The first tx deck sent its data one clock early and its burst held only 7 bits. The wake rule
    sends the first bit on the fourth rising edge after tx_en is seen, so the data pattern and
    the fall of tx_en were moved one period later.
+
+Flow router stalled on the clock pin
+   The first flow run spent 441 s of its 487 s in detailed routing, iterating on one Metal3
+   spacing error between the clk pin and VDD at the left edge. The pin sat on the row of a
+   Metal1 rail, which ends there in a via stack up to the ring. The pins are now kept on the top
+   and bottom edges, and routing takes 35 s with no violation.
 
 Bias start-up stuck part-way
    The first start-up device was gated from the weak sense node, and the loop settled at 12 uA
