@@ -53,7 +53,7 @@ Findings
      - gen_en is asserted so that the first bit is latched on the fourth rising edge after tx_en
        is seen, 7 ns after the VCO is enabled.
      - tx bench: the radio is switched off after ready and woken by tx_en before the burst, and
-       bits_ok counts all 8 bits. Icarus test tests/tb_anp_cal.sv checks the edge count.
+       bits_ok counts all 8 bits. The logic bench (benches/logic_bench.sv) checks the edge count.
    * - R5
      - Quad and transconductor gates at the same bias put the transconductor into triode at each
        LO crossing and starved the tails at the slow corner.
