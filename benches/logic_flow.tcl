@@ -3,6 +3,7 @@
 
 set root [pwd]
 source $root/benches/flow_figures.tcl
+source $root/benches/logic_sim.tcl
 
 if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
     puts stderr "logic_flow: FLOW_HOME is not set to the flow"
@@ -116,6 +117,17 @@ check_output_sources {gen_en}"
     puts "logic_flow: $corner setup slack [lindex $setup_slacks end] ns, hold slack [lindex $hold_slacks end] ns"
 }
 
+# Run the logic bench on the routed netlist
+# The cell models' timing checks are left out by Icarus, which runs the netlist without delays.
+set netlist_dir $dir/netlist_sim
+file mkdir $netlist_dir
+if {[catch {run_logic_bench $root $netlist_dir logic_flow \
+                [list $results/6_final.v $flow/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v]} netlist]} {
+    fail "logic bench on the netlist: $netlist"
+}
+puts "logic_flow: routed netlist [dict get $netlist cases] cases, [dict get $netlist failures] failures,\
+      [dict get $netlist reset_unknowns] unknown outputs after reset"
+
 # Collect the violations
 if {[catch {
     set route [route_violations $reports/5_route_drc.rpt]
@@ -130,3 +142,5 @@ puts "setup_slack_ns = [lowest $setup_slacks]"
 puts "hold_slack_ns = [lowest $hold_slacks]"
 puts "violations = [expr {$route + $antenna + $drc + $electrical}]"
 puts "outputs_decoded = $decoded"
+puts "netlist_failures = [dict get $netlist failures]"
+puts "netlist_reset_unknowns = [dict get $netlist reset_unknowns]"

@@ -251,7 +251,9 @@ corner with that corner's Liberty alone. The kit's extraction rules hold one RC 
 slow corner takes them 11 % up and the fast one 11 % down. It counts the router's remaining
 violations, the antenna check, KLayout's DRC of the final GDS and the slew, capacitance and fanout
 violators, and traces every output back through buffers and inverters to a flop (the
-logic_outputs row).
+logic_outputs row). Last, it runs the logic bench on the routed netlist with the kit's cell models
+in Icarus, without delays, which gives the same 123 cases with 0 failures and 0 unknown outputs
+(the logic_netlist and logic_netlist_reset rows).
 
 .. list-table::
    :header-rows: 1
