@@ -68,7 +68,8 @@ module logic_bench;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Any bit X or Z makes the XOR reduction X; Icarus misreads $isunknown of a concatenation
+    // Reduce with XOR, which gives X for any X or Z bit
+    // Icarus misreads $isunknown of a concatenation.
     function automatic logic unknown(input logic [4:0] value);
         return (^value) === 1'bx;
     endfunction
@@ -78,14 +79,14 @@ module logic_bench;
     endfunction
 
     // Reference sequence from the pins
-    // edge counts rising edges since rst_n was released; the radio and wake rules apply after ready.
+    // edge_count counts the rising edges since rst_n was released. The radio and wake rules
+    // apply after ready.
     integer     edge_count = 0;
     logic [2:0] tx_history = 3'b111;
     logic       radio_expected = 1'b0;
     integer     awake = 0;
     logic [4:0] code_before;
     logic       cmp_before;
-    integer     last_step_edge;
 
     function automatic logic step_edge(input integer n);
         return n >= 8 && n <= 27;
@@ -183,8 +184,8 @@ module logic_bench;
     end
 
     // Log each comparison against the ideal detector
-    // ideal is the hold difference without noise and memory; the case check uses the largest
-    // deviation of a comparison that came closer to its threshold than that deviation.
+    // The ideal hold difference has no noise and no memory. The case check widens its window by
+    // the largest deviation of a comparison that came closer to its threshold than that deviation.
     real ideal_holds [5];
     real deviations [5];
     integer comparisons = 0;
@@ -385,7 +386,7 @@ module logic_bench;
         probe_sigma = 0.0;
     endtask
 
-    // Bursts: raise tx_en on a given divider phase and lower it on another
+    // Raise tx_en on one divider phase and lower it on another
     task automatic burst(input integer on_phase, input integer off_phase, input real delay);
         integer woke, first_gen, length;
         cases = cases + 1;
