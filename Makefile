@@ -16,7 +16,7 @@ LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
 .PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
-        logic flow test test-logic test-post clean
+        test test-logic test-post clean
 
 # Install the Python packages the measurements import
 setup:
@@ -69,6 +69,15 @@ $(CAL_SO): rtl/anp_cal.sv rtl/anp_cal_cosim.sv
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv build/cosim/.so $@
 
+# Run the calibration logic bench around the detector model
+.PHONY: logic flow
+logic:
+	tclsh benches/logic_bench.tcl
+
+# Run anp_cal through the stock OpenROAD flow and time it at slow and fast
+flow:
+	tclsh benches/logic_flow.tcl
+
 # Run the whole transmitter at typical and plot its burst
 tx: setup all
 	signoff sim signoff/anknotchpulse.toml tx --corner tt --samples 0
@@ -105,14 +114,6 @@ mismatch-sweep: setup all
 	signoff sim benches/mismatch_sweep.toml mismatch_sweep --corner tt --samples 10 -j 3 --out $(SWEEP_RUN)
 	$(PYTHON) benches/post/sweep_table.py $(SWEEP_RUN)/spec/mismatch_sweep > $(SWEEP_RUN)/table.md
 	cat $(SWEEP_RUN)/table.md
-
-# Run the calibration logic bench around the detector model
-logic:
-	tclsh benches/logic_bench.tcl
-
-# Run anp_cal through the stock OpenROAD flow and time it at slow and fast
-flow:
-	tclsh benches/logic_flow.tcl
 
 test: setup all test-logic test-post
 
