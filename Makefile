@@ -70,6 +70,15 @@ $(CAL_SO): rtl/anp_cal.sv rtl/anp_cal_cosim.sv
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv build/cosim/.so $@
 
+# Run the calibration logic bench around the detector model
+.PHONY: logic flow
+logic:
+	tclsh benches/logic_bench.tcl
+
+# Run anp_cal through the stock OpenROAD flow and time it at slow and fast
+flow:
+	tclsh benches/logic_flow.tcl
+
 # Run the whole transmitter at typical and plot its burst
 tx: setup all
 	signoff sim signoff/anknotchpulse.toml tx --corner tt --samples 0
