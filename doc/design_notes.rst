@@ -277,6 +277,18 @@ switched off, because they hold over a whole chip after its fill. On this macro 
 errors, every one a global density (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 and
 their fill rules). The flow's ``make lvs`` fails as installed, so the flow has no LVS.
 
+Schematics
+----------
+
+The cells that a reader opens first (anp_mixer, anp_vco, anp_strongarm and anp_trimdac) are drawn
+as circuits, with devices joined by wires, the signal flowing from left to right and the supplies
+at the top and the bottom. Net labels join only supplies, bodies and nets that pass between
+sections. When they were redrawn from their earlier device grids, the netlist of each was compared
+line by line with the one before (``make netlists``), and every device, net, port and the device
+order (which sets the mismatch draws) is unchanged. The drawn mixer and DAC still match their
+layouts in LVS (``signoff run signoff/anp_mixer.toml`` and ``signoff/anp_trimdac.toml``, SIGNOFF
+PASS), and the planted VCO fault was rewritten for the new schematic with the same netlist change.
+
 Layout of the mixer and the trim DAC
 ------------------------------------
 
