@@ -11,11 +11,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CAL_SO := build/cosim/anp_cal.so
 
 TX_RUN := build/signoff/anknotchpulse.sim.tx/spec/tx/tt
+MODEL_RUN := build/sim_model_tt/spec/model/tt
 
 LAYOUTS := build/layout/anp_mixer.gds build/layout/anp_trimdac.gds
 MERGED := build/extracted_merged/anp_mixer.spice build/extracted_merged/anp_trimdac.spice
 
-.PHONY: all setup netlists cosim layout extracted pictures tx review crossings review-corners mismatch-sweep \
+.PHONY: all setup netlists cosim layout extracted pictures tx model model-plots review crossings review-corners mismatch-sweep \
         test test-logic test-post clean
 
 # Install the Python packages the measurements import
@@ -73,6 +74,13 @@ $(CAL_SO): rtl/anp_cal.sv rtl/anp_cal_cosim.sv
 tx: setup all
 	signoff sim signoff/anknotchpulse.toml tx --corner tt --samples 0
 	$(PYTHON) benches/post/tx_post.py --wave $(TX_RUN)/tx_wave.txt --vdd 1.2 --plot build/tx_burst.png
+
+# Run the model bench at typical and draw its long train's PSD
+model: setup all
+	signoff sim signoff/anknotchpulse.toml model --corner tt --samples 0 --out build/sim_model_tt
+
+model-plots: model
+	$(PYTHON) benches/post/model_post.py train --wave $(MODEL_RUN)/model_train.txt --plot doc/model_psd_tt.png
 
 # Run the design review runs at typical
 review: setup all

@@ -1,0 +1,249 @@
+"""Known-answer tests of the model bench's measurements"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import model_post  # noqa: E402
+from txmeasure import MeasureError  # noqa: E402
+
+F_LO = 5.3e9
+STEP = 1e-12
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+# Output network
+
+def test_network_at_low_frequency_is_the_winding_loss():
+    # Inductors short out: each side is one section's loss in series with the other's beside 50 ohm
+    section = 2 * math.pi * 5.3e9 * 1.45e-9 / 10
+    tapped = section * 50.0 / (section + 50.0)
+    z_prim, z_load = model_post.network_response([1e3], 150e-15, 1e-9)
+    print(f"primary {z_prim[0]:.4f} ohm, load {z_load[0]:.4f} ohm at 1 kHz")
+    assert z_prim[0].real == pytest.approx(2 * (section + tapped), rel=1e-3)
+    assert z_load[0].real == pytest.approx(2 * tapped, rel=1e-3)
+
+
+def test_network_fit_recovers_its_primary():
+    frequency = np.linspace(3e9, 8e9, 101)
+    z_prim, _ = model_post.network_response(frequency, 170e-15, 2.5e-3)
+    farad, siemens, rms = model_post.fit_network(frequency, z_prim)
+    print(f"fit: {farad * 1e15:.2f} fF, {siemens * 1e3:.3f} mS, rms {rms:.2e}")
+    assert farad == pytest.approx(170e-15, rel=1e-3)
+    assert siemens == pytest.approx(2.5e-3, rel=1e-2)
+
+
+def test_network_fit_needs_the_band():
+    frequency = np.linspace(1e9, 3e9, 20)
+    z_prim, _ = model_post.network_response(frequency, 170e-15, 2.5e-3)
+    with pytest.raises(MeasureError):
+        model_post.fit_network(frequency, z_prim)
+
+
+# VCO tuning
+
+def tuning_waves(tmp_path, frequencies, tau=400e-12, delay=100e-12):
+    paths = []
+    time = np.arange(0, 6.5e-9, STEP)
+    since = np.clip(time - 0.525e-9 - delay, 0.0, None)
+    envelope = 0.6 * np.where(time > 0.525e-9 + delay, 1.0 - np.exp(-since / tau), 0.0) + 1e-6
+    for index, frequency in enumerate(frequencies):
+        path = tmp_path / f"tuning_wave_{index}.txt"
+        write_wave(path, {"time": time, "vlo": envelope * np.cos(2 * math.pi * frequency * time)})
+        paths.append(str(path))
+    return paths
+
+
+def test_tuning_interpolates_and_fits_the_wake(tmp_path):
+    paths = tuning_waves(tmp_path, [5.2e9, 5.0e9, 5.4e9])
+    figures, values = model_post.measure_tuning(paths, [0.7, 0.6, 0.8], F_LO)
+    print(figures)
+    assert figures["vtune_channel_v"] == pytest.approx(0.75, abs=1e-3)
+    assert values["lo_amplitude_v"] == pytest.approx(0.6, rel=0.01)
+    assert values["wake_tau_s"] == pytest.approx(400e-12, rel=0.1)
+    assert values["wake_delay_s"] == pytest.approx(100e-12, abs=40e-12)
+
+
+def test_tuning_asks_for_a_point_outside(tmp_path):
+    paths = tuning_waves(tmp_path, [5.0e9, 4.9e9, 5.1e9])
+    figures, values = model_post.measure_tuning(paths, [0.7, 0.6, 0.8], F_LO)
+    assert values is None
+    assert figures["vtune_next_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_tuning_refuses_a_falling_frequency(tmp_path):
+    paths = tuning_waves(tmp_path, [5.2e9, 5.4e9, 5.0e9])
+    with pytest.raises(MeasureError):
+        model_post.measure_tuning(paths, [0.7, 0.6, 0.8], F_LO)
+
+
+def test_tuning_missing_wave(tmp_path):
+    with pytest.raises(MeasureError):
+        model_post.measure_tuning([str(tmp_path / "none.txt")] * 2, [0.6, 0.8], F_LO)
+
+
+# Mixer
+
+def test_mixer_trim_axis_and_conversion(tmp_path):
+    time = np.arange(0, 17.2e-9, STEP)
+    phase = 2 * math.pi * F_LO * time + 0.7
+    mid = 3e-3 + 1e-3j
+    step = -2e-3 + 4e-3j
+    coefficients = (0.8 - 0.3j, 0.05 + 0.02j, -0.4 + 0.1j)
+    tones = [mid, mid + 4 * step, mid - 4 * step]
+    for level in model_post.MIXER_LEVELS:
+        tones.append(mid + sum(c * level ** (k + 1) for k, c in enumerate(coefficients)))
+    phasor = np.full(time.size, tones[0], dtype=complex)
+    for (start, _), tone in zip(model_post.MIXER_WINDOWS, tones):
+        phasor[time >= start - 1.0e-9] = tone
+    vprim = np.real(phasor * np.exp(1j * phase))
+    path = tmp_path / "mixer_wave.txt"
+    write_wave(path, {"time": time, "vlo": 0.6 * np.cos(phase), "vprim": vprim, "vout": 0.5 * vprim})
+    mixer = model_post.measure_mixer(str(path))
+    print(mixer)
+    assert abs(mixer["mid"] - mid) < 1e-5
+    assert abs(mixer["step"] - step) < 1e-5
+    for found, expected in zip(mixer["coefficients"], coefficients):
+        assert abs(found - expected) < 0.03 * abs(expected)
+    assert abs(mixer["load_over_prim"] - 0.5) < 1e-3
+
+
+# Detector
+
+def test_detector_gain_angle_and_memory(tmp_path):
+    time = np.arange(0, 16.5e-9, STEP)
+    phase = 2 * math.pi * F_LO * time
+    sense = 0.64 * np.exp(1j * math.radians(10.0))
+    offset = 0.2e-3
+    paths = []
+    for index, injection in enumerate((5e-3, 5e-3j, 0.0)):
+        response = np.real(np.conj(sense) * injection) if injection else 0.0
+        hold = np.full(time.size, offset + response)
+        hold[time > 8.5e-9] = offset + 0.05 * response
+        path = tmp_path / f"detector_wave_{index}.txt"
+        write_wave(path, {"time": time, "vlo": np.cos(phase),
+                          "vprim": np.real(injection * np.exp(1j * phase)), "hold": hold})
+        paths.append(str(path))
+    detector = model_post.measure_detector(paths, F_LO, trim_step=1.0 + 0.0j)
+    print(detector)
+    assert detector["gain"] == pytest.approx(0.64, rel=1e-3)
+    assert detector["angle_deg"] == pytest.approx(-10.0, abs=0.1)
+    assert detector["offset_v"] == pytest.approx(offset, rel=1e-6)
+    assert detector["memory"] == pytest.approx(0.05, rel=1e-3)
+
+
+# Long train
+
+def test_lo_line_against_a_known_tone():
+    time = np.arange(0, 4e-6, 4e-12)
+    vout = np.cos(2 * math.pi * 5.0e9 * time) + 0.1 * np.cos(2 * math.pi * F_LO * time)
+    _, _, line = model_post.lo_line(time, vout, F_LO)
+    print(f"line {line:.2f} dB")
+    assert line == pytest.approx(-20.0, abs=0.2)
+
+
+def test_lo_line_too_short():
+    time = np.arange(0, 0.2e-6, 4e-12)
+    with pytest.raises(MeasureError):
+        model_post.lo_line(time, np.cos(2 * math.pi * F_LO * time), F_LO)
+
+
+# Calibration record
+
+def record_rows(residuals):
+    rows = []
+    for index, residual in enumerate(residuals):
+        rows.append([index, 0.0, 0.0, 0.0, 16, residual, 0.0])
+    return np.array(rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_share_and_worst(order):
+    # 10 mV at the primary is 5 mV at the load, -30 dB of a 158 mV peak
+    residuals = [1.0, 20.0, -0.5, 3.0][::order]
+    text = model_post.record_figures(record_rows(residuals), lsb_mv=5.0, load_over_prim=0.5, peak_v=0.158)
+    figures = dict(line.split(" = ") for line in text.splitlines())
+    print(figures)
+    assert float(figures["record_pass_pct"]) == pytest.approx(75.0)
+    assert float(figures["record_worst_db"]) == pytest.approx(20 * math.log10(10.0 / 158.0), abs=0.01)
+
+
+def test_record_garbled(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 1.0 0.0 0.0 16 x 0.0\n")
+    (tmp_path / "compare.json").write_text('{"pulse_peak_v": 0.16}')
+    params = tmp_path / "params.json"
+    params.write_text('{"lsb_mv": 5.0, "load_over_prim": 0.5}')
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "model_post.py"), "record",
+                             "--record", str(path), "--params", str(params)], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# SystemVerilog model
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_sv_network_matches_the_equations(tmp_path):
+    # A feed-through current alone: the model's primary must settle at |Z_prim| times it
+    farad, siemens, current = 150e-15, 2.5e-3, 1e-3
+    z_prim, z_load = model_post.network_response([F_LO], farad, siemens)
+    values = {
+        "pulse_step_s": 5e-12, "pulse_start_s": -0.3e-9, "pulse_one": [0.0] * 20, "pulse_zero": [0.0] * 20,
+        "jitter_s": 0.0, "tune_v": [0.5, 0.9], "tune_hz": [F_LO, F_LO], "vtune_v": 0.7,
+        "lo_amplitude_v": 0.6, "wake_delay_s": 0.0, "wake_tau_s": 1e-12,
+        "feed_re_a": current, "feed_im_a": 0.0, "trim_re_a": 0.0, "trim_im_a": 0.0,
+        "conv1_re": 0.0, "conv1_im": 0.0, "conv2_re": 0.0, "conv2_im": 0.0, "conv3_re": 0.0, "conv3_im": 0.0,
+        "section_henry": model_post.SECTION_H, "coupling": model_post.COUPLING,
+        "section_ohm": 2 * math.pi * 5.3e9 * 1.45e-9 / 10, "pad_farad": 150e-15, "load_ohm": 100.0,
+        "prim_farad": farad, "prim_siemens": siemens,
+        "ft_i_mv": 0.0, "ft_q_mv": 0.0, "lsb_mv": 5.0, "angle_deg": 0.0, "detector_gain": 0.64,
+        "detector_offset_mv": 0.0, "noise_mv": 0.0, "memory": 0.0,
+    }
+    params = tmp_path / "params.txt"
+    model_post.write_sv_parameters(str(params), values)
+    binary = tmp_path / "tb"
+    sources = [os.path.join(ROOT, "model", name) for name in ("anp_tx_model.sv", "anp_signdet_model.sv",
+                                                             "anp_tx_model_tb.sv")]
+    sources.append(os.path.join(ROOT, "rtl", "anp_cal.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
+    wave = tmp_path / "check.txt"
+    print("running the model in Icarus")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", "+mode=check", "+code=16",
+                             f"+wave={wave}"], capture_output=True, text=True)
+    assert result.returncode == 0 and "FATAL" not in result.stdout, result.stdout
+    rows = np.loadtxt(wave, skiprows=1)
+    time, vout, vprim = rows[:, 0], rows[:, 1], rows[:, 3]
+    late = time > 3.5e-9
+    primary = 0.5 * (np.max(vprim[late]) - np.min(vprim[late]))
+    load = 0.5 * (np.max(vout[late]) - np.min(vout[late]))
+    print(f"primary {primary * 1e3:.3f} mV against {abs(z_prim[0]) * current * 1e3:.3f} mV")
+    assert primary == pytest.approx(abs(z_prim[0]) * current, rel=0.01)
+    assert load == pytest.approx(abs(z_load[0]) * current, rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_sv_model_refuses_an_incomplete_file(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("lsb_mv 0 5.0\nend 0 0\n")
+    binary = tmp_path / "tb"
+    sources = [os.path.join(ROOT, "model", name) for name in ("anp_tx_model.sv", "anp_signdet_model.sv",
+                                                             "anp_tx_model_tb.sv")]
+    sources.append(os.path.join(ROOT, "rtl", "anp_cal.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", "+mode=check",
+                             f"+wave={tmp_path / 'w.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0 or "FATAL" in result.stdout
