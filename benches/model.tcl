@@ -16,13 +16,6 @@ if {![info exists centre_v($corner)]} {
 }
 set tune_points [list [expr {$centre_v($corner) - 0.1}] $centre_v($corner) [expr {$centre_v($corner) + 0.1}]]
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc run_post {args} {
     global post dir
     if {[catch {exec python3 $post {*}$args 2>@1} result]} {
@@ -89,7 +82,7 @@ rlfp lfp_src lf_p 50
 rlfn lfn_src lf_n 50}
 }
 
-# Generator: isolated pulses of both polarities into the mixer
+# Generator: one isolated pulse of each polarity into the mixer
 # gen_en is high at every second rising clock edge, so each pulse and its tail stand alone for
 # 4 ns. The mixer's LO inputs sit at the tank's DC level, as in the pulsegen bench.
 write_file $dir/generator.sp "model generator pulses
@@ -101,10 +94,9 @@ vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)
 rclk clk_src clk 50
 vpw1 pw1 0 {vddd}
 vpw0 pw0 0 0
-ven en_src 0 pwl(0 0 4.3n 0 4.35n {vddd} 5.6n {vddd} 5.65n 0 8.3n 0 8.35n {vddd} 9.6n {vddd} 9.65n 0
-+ 12.3n 0 12.35n {vddd} 13.6n {vddd} 13.65n 0 16.3n 0 16.35n {vddd} 17.6n {vddd} 17.65n 0)
+ven en_src 0 pwl(0 0 4.3n 0 4.35n {vddd} 5.6n {vddd} 5.65n 0 8.3n 0 8.35n {vddd} 9.6n {vddd} 9.65n 0)
 ren en_src gen_en 50
-vdata data_src 0 pwl(0 0 3.3n 0 3.35n {vddd} 7.3n {vddd} 7.35n 0 11.3n 0 11.35n {vddd} 15.3n {vddd} 15.35n 0)
+vdata data_src 0 pwl(0 0 3.3n 0 3.35n {vddd} 7.3n {vddd} 7.35n 0)
 rdata data_src data 50
 xgen vdd 0 clk data gen_en pw1 pw0 lf_p lf_n clk_buf ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 anp_pulsegen
 cck clk_buf 0 20f
@@ -114,7 +106,7 @@ xout rf_p rf_n vdd ant_p ant_n bench_output
 xwlfp lf_p 0 cparasitic c=25f
 xwlfn lf_n 0 cparasitic c=25f
 .save v(lf_p) v(lf_n) v(clk) v(data) v(gen_en)
-.tran 2p 21.5n 0 4p
+.tran 2p 13.5n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -174,7 +166,7 @@ $runs.endc
 set points [list [lindex $tune_points 1] [lindex $tune_points 0] [lindex $tune_points 2]]
 tuning_deck tuning.sp 0 $points
 
-# Add one point where the channel lies outside the first three, at most twice
+# Add one point where the channel lies outside the first three, at most three times
 for {set extra 0} {1} {incr extra} {
     set waves {}
     for {set index 0} {$index < [llength $points]} {incr index} {
@@ -182,7 +174,7 @@ for {set extra 0} {1} {incr extra} {
     }
     set tuning [run_post tuning --points [join $points ,] --target $target_hz --out tuning.json {*}$waves]
     if {[regexp -line {^vtune_next_v = ([0-9.eE+-]+)} $tuning -> next]} {
-        if {$extra == 2} {
+        if {$extra == 3} {
             puts stderr "model: channel 60 is not within the tuning points $points"
             exit 1
         }
@@ -466,5 +458,4 @@ set result [run_post compare --dir $dir --vdd $env(SIGNOFF_VDD) --code $code]
 puts $result
 puts [run_post train --wave $dir/model_train.txt --plot $dir/model_psd.png]
 puts [run_post record --record $dir/record.txt --params $dir/model_params.json]
-puts "model_cal_code = $code"
 puts "model: whole bench took [expr {([clock milliseconds] - $start_time) / 1000.0}] s"

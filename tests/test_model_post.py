@@ -83,7 +83,8 @@ def test_tuning_asks_for_a_point_outside(tmp_path):
     paths = tuning_waves(tmp_path, [5.0e9, 4.9e9, 5.1e9])
     figures, values = model_post.measure_tuning(paths, [0.7, 0.6, 0.8], F_LO)
     assert values is None
-    assert figures["vtune_next_v"] == pytest.approx(1.0, abs=1e-3)
+    # 200 MHz beyond the top point at 1 GHz/V, 30 % further and 5 mV more
+    assert figures["vtune_next_v"] == pytest.approx(0.8 + 1.3 * 0.2 + 0.005, abs=1e-3)
 
 
 def test_tuning_refuses_a_falling_frequency(tmp_path):

@@ -102,22 +102,21 @@ def measure_generator(path, vdd):
     wave = load(path, ("lf", "lf_cm", "clk", "data", "gen_en"))
     time = wave["time"]
     sent = txmeasure.launches(wave, vdd / 2.0)
-    if len(sent) != 4 or [bit for _, _, bit in sent] != [1, 0, 1, 0]:
-        raise MeasureError(f"the generator run launched bits {[bit for _, _, bit in sent]}, expected 1 0 1 0")
+    if [bit for _, _, bit in sent] != [1, 0]:
+        raise MeasureError(f"the generator run launched bits {[bit for _, _, bit in sent]}, expected 1 0")
     first = sent[0][1]
     idle = (time >= first - 0.45e-9) & (time <= first - 0.05e-9)
     lf_idle = float(np.mean(wave["lf"][idle]))
     lf_cm = float(np.mean(wave["lf_cm"][idle]))
 
-    # Average the two pulses of each bit, each from its clock's falling edge
+    # Take each bit's pulse from its clock's falling edge
     grid = np.arange(round(PULSE_SPAN / PULSE_STEP) + 1) * PULSE_STEP - PULSE_BEFORE
     tables = {1: [], 0: []}
     for _, launch, bit in sent:
         if launch + grid[-1] > time[-1]:
             raise MeasureError("the generator run ends before the last pulse's table")
         tables[bit].append(np.interp(launch + grid, time, wave["lf"]) - lf_idle)
-    one = np.mean(tables[1], axis=0)
-    zero = np.mean(tables[0], axis=0)
+    one, zero = tables[1][0], tables[0][0]
 
     # Lobe shape: peaks, their spacing and the net area
     figures = {"lf_cm_v": lf_cm, "lf_idle_v": lf_idle}
@@ -161,11 +160,13 @@ def measure_tuning(paths, points, target, enable=0.525e-9):
     if np.any(np.diff(hertz) <= 0):
         raise MeasureError(f"the LO frequency {hertz} does not rise with vtune {volts}")
     if not hertz[0] <= target <= hertz[-1]:
-        # Extrapolate from the nearest two points, within the tuning range
+        # Extrapolate from the nearest two points, 30 % further so that the next point brackets
+        # the channel even where the tuning curve flattens
         pair = slice(0, 2) if target < hertz[0] else slice(-2, None)
         slope = (hertz[pair][1] - hertz[pair][0]) / (volts[pair][1] - volts[pair][0])
         nearest = 0 if target < hertz[0] else -1
-        estimate = volts[nearest] + (target - hertz[nearest]) / slope
+        reach = 1.3 * (target - hertz[nearest]) / slope
+        estimate = volts[nearest] + reach + math.copysign(0.005, reach)
         return {"vtune_next_v": float(np.clip(estimate, 0.1, 1.1))}, None
     vtune = float(np.interp(target, hertz, volts))
 
@@ -313,7 +314,9 @@ def parameters(args):
         "load_over_prim_model": abs(z_lo_load / z_lo), "load_over_prim_run": measured_ratio,
         "detector_gain": detector["gain"], "detector_angle_deg": detector["angle_deg"],
         "detector_offset_mv": values["detector_offset_mv"], "hold_memory_pct": 100.0 * detector["memory"],
-        "detector_noise_mv": values["noise_mv"], "edge_jitter_fs": jitter * 1e15,
+        "detector_noise_mv": values["noise_mv"],
+        "detector_noise_lsb": values["noise_mv"] / (values["lsb_mv"] * detector["gain"]),
+        "edge_jitter_fs": jitter * 1e15,
         "poly_noise_over_kt_c": poly_ratio,
     }
     lines = [f"{name} = {value:.5g}" for name, value in figures.items()]
