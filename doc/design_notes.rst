@@ -687,6 +687,302 @@ reference and rppd loads, moves with it. The OTA's loop gain at low frequency fa
 slow_hot, against 9.1 dB at tt (ota_loop bench), which has not been followed further. The offset bench ran its nominal
 sample only, so it shows the comparator working, not its mismatch.
 
+Real-number model
+-----------------
+
+The model (model/anp_tx_model.sv) follows the transmitter from the generator's lf to the 100 ohm
+load. The feed-through, trim and sign detector are model/anp_signdet_model.sv, and the SAR is
+rtl/anp_cal.sv itself. Both run in Verilator (Icarus also compiles them, for the tests). The
+model bench ``benches/model.tcl`` (``signoff sim signoff/anknotchpulse.toml model``) makes every
+parameter from block runs at its own corner, calibrates with the model, and then runs the
+transistors once at the model's code. It reads nothing from another bench and keeps no cache.
+
+The model's equations, with each parameter's block run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation in the model
+     - Parameters and the block run that gives them
+   * - Generator
+     - lf(t) is the sum over launches of the lf table of the launch's bit, read from its clock's
+       falling edge. Edge b's jitter moves each second lobe by a seeded normal draw
+     - One isolated pulse of each bit, 5 ps samples over 3.6 ns, from the generator and shared
+       bias loaded by the mixer and output network (generator.sp). Jitter from noise.sp
+   * - VCO
+     - vlo = A w(t) cos(phi), with dphi/dt = 2 pi f(vtune), f piecewise linear through the tuning
+       points, and w(t) = 1 - exp(-(t - t_en - t_d)/tau) after enable
+     - f at three vtune points around the corner's expected value, A, t_d and tau from the
+       first point (tuning.sp: VCO, tank, bias, mixer, DAC, detector and output network). A
+       point is added by extrapolation where 5.300 GHz lies outside the three
+   * - Mixer
+     - Current into the primary i = w(t) Re{[F + (code - 16) D + c1 lf + c2 lf^2 + c3 lf^3]
+       exp(j phi)}
+     - F and D from codes 16, 20 and 12 with lf at the generator's idle level, c1 to c3 from lf
+       of +0.3, -0.3 and +0.1 V, all as tones at the primary relative to the LO's phase, divided
+       by the primary impedance at f_LO (mixer.sp at the channel's vtune)
+   * - Output network
+     - The bench's autotransformer per side in four states (the two section currents, the
+       antenna and primary voltages), 1.45 nH sections with k 0.843 and a Q of 10, 50 ohm and
+       150 fF per side at the antenna, and the primary's capacitance and conductance, integrated
+       by the trapezoidal rule at 1 ps (2 ps for the long train)
+     - Primary capacitance and conductance fitted to an AC run from 3 to 8 GHz with the mixer
+       idle and the detector connected (network.sp)
+   * - Detector
+     - The hold gets gain times the residual projected on the sensing axis, plus offset, seeded
+       noise and memory times the previous held value, and cmp is its sign at cmp_clk
+     - Gain, sensing angle against the trim axis and offset from tones of 5 mV in phase and in
+       quadrature at the primary, memory from the held value 6 ns after the tone stops
+       (detector.sp). Noise from noise.sp
+
+The trim axis is the direction of D, so ft_i and ft_q of the detector model are F on that axis
+and across it, and the LSB is the magnitude of D.
+
+Agreement with the transistors
+   The transistor run (check.sp) holds the generator, VCO, mixer, DAC, detector and output
+   network as in the tx bench, with the code forced to the model's calibrated code, vtune from
+   the tuning points and the detector idle as after ready. The LO wakes from 0.5 ns, the
+   residual is taken with the generator idle from 3.5 to 5.8 ns, and bits 1 0 1 1 are launched
+   at 6, 8, 10 and 12 ns. The model runs the same pattern. Both are measured with the tx bench's
+   single-period spectrum (benches/post/txmeasure.py), and the worst of the four pulses is
+   compared. At tt (``signoff sim ... model --corner tt --samples 0``, mixer and DAC extracted,
+   the rest schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Transistors
+        - Model
+      * - Null depth, worst of 4 pulses (dB)
+        - 28.33
+        - 28.75
+      * - Null depth of pulses 1 to 4 (dB)
+        - 31.78, 30.95, 30.00, 28.33
+        - 29.91, 31.60, 28.75, 29.17
+      * - Residual LO with the generator idle, code 15 (dB)
+        - -45.8
+        - -49.2
+      * - Swing at the load (mVpp)
+        - 340.5
+        - 348.1
+      * - f_LO (GHz)
+        - 5.297
+        - 5.300
+
+   The model's null is 0.42 dB from the transistors' (model.null_error_db, at most 3 dB).
+   Pulse by pulse the two differ by 0.6 to 1.9 dB at tt. The same comparison at slow and fast
+   gives 2.45 and 0.84 dB on the worst pulse, but up to 3.6 dB (slow, pulse 1) and 4.4 dB
+   (fast, pulse 4) on single pulses, so the model's pulse-to-pulse detail is weaker than its
+   worst-case figure. The row judges tt alone.
+   The tuning points are joined by straight lines, and the mixer run at the vtune found
+   that way measured 5.2967 GHz, so the transistor run's LO is 3 MHz below channel 60.
+
+Long pseudo-random train
+   The model sends 1024 pulses of a PRBS-15 sequence from a fixed seed at 500 Mpulse/s, at the
+   calibrated code. Its PSD (Welch, Hann window, 2 MHz resolution, from 6 ns on) shows the
+   residual LO as a line at f_LO, -16.2 dB from the PSD's peak at tt, -36.0 dB at slow and
+   -15.5 dB at fast (model.lo_line_db). Note that a line's level against a continuum depends on
+   the resolution bandwidth. The line holds more than the residual. The part of each pulse that
+   does not change sign with the bit (the mean of the two bits' lf tables, and the square term
+   of the conversion) also lands on f_LO in every period, and the SAR, which calibrates with
+   the generator idle, does not see it. In the model's currents at the primary this part is
+   3.2 uA against a residual of 5.0 uA at tt, nearly in phase, so the line rises. At slow it is
+   4.3 uA against 3.7 uA in opposite phase, so the two nearly cancel. ``make model-plots`` draws
+   doc/model_psd_tt.png from the tt run.
+
+Calibration record
+   The bench also calibrates 1000 times with the model's SAR, drawing for each calibration the
+   feed-through on the trim axis, the feed-through across it and the comparator's offset. The
+   draws take the model's own F as their mean and the following spreads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input
+        - Sigma
+        - Source
+      * - Comparator offset at the hold
+        - 0.757 mV
+        - offset bench, 30 samples, in the sign-off run recorded in the README
+      * - Feed-through on the trim axis
+        - 1.067 LSB
+        - in-phase zeros of the 10 mismatch samples at tt (13.65 to 16.86), ``make
+          mismatch-sweep``, under Calibration in mismatch
+      * - Feed-through across the trim axis
+        - 0.05 LSB
+        - quadrature at mid-code of the same samples, at most 0.19 mV against an LSB of 2.2 to
+          2.6 mV at the load
+
+   The residual after calibration is taken at the load through the network's ratio at f_LO and
+   set against the model's pulse peak. At tt every draw meets -30 dB. The median is -49.0 dB,
+   the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.1 % of the draws end one code
+   from the code nearest the feed-through's zero. The record costs under a second.
+
+Noise
+   ngspice has no periodic noise analysis and its devices are silent in transient, so both
+   noise terms are estimates from .noise at an operating point (noise.sp), without KLU. A lone
+   rppd resistor on 1 pF gives 0.998 times the kT/C noise, so the kit's poly resistors make
+   noise in .noise. The sampler and hold with one switch phase on give 62 uV rms at the hold,
+   0.018 LSB of held difference at tt. This enters the detector model as its noise. The
+   StrongARM's own noise during its decision is not in this estimate. The delay cell, held at
+   its switching point by its input, has 0.72 mV rms at its ramp node, and its ramp falls at
+   1.36 V/ns there, so one edge moves by 0.53 ps rms. The model moves each second lobe by it.
+   A shift of the second lobe leaves both lobes' areas unchanged, so it adds about 2 pi 10 MHz
+   0.53 ps, 3e-5 of a lobe's area, at the edge of the null window, which is far under the
+   null's floor.
+
+Parameters by corner
+   Model bench runs at tt, slow and fast (``signoff sim ... model --corner C --samples 0``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Parameter
+        - tt
+        - slow
+        - fast
+      * - lf common mode at idle (V)
+        - 0.784
+        - 0.754
+        - 0.777
+      * - Pulse peak, bit 1 and bit 0 (mV)
+        - 314, 316
+        - 311, 314
+        - 296, 296
+      * - Lobe spacing, peak to trough (ps)
+        - 470
+        - 595
+        - 420 to 425
+      * - Net area, bit 1 and bit 0 (% of a lobe)
+        - -0.22, -1.32
+        - -3.33, +2.38
+        - +0.95, -1.24
+      * - vtune for 5.300 GHz (V)
+        - 0.693
+        - 0.490
+        - 0.928
+      * - f_LO of the mixer run at that vtune (GHz)
+        - 5.2967
+        - 5.2929
+        - 5.2999
+      * - LO amplitude, differential peak (V)
+        - 0.680
+        - 0.588
+        - 0.724
+      * - Wake delay and time constant (ps)
+        - 35, 475
+        - 836, 639
+        - 152, 54
+      * - Feed-through at mid-code, on and across the trim axis (mV at the primary)
+        - 3.85, 0.19
+        - 2.49, 0.10
+        - 3.32, 0.24
+      * - LSB (mV at the primary)
+        - 5.12
+        - 3.70
+        - 4.72
+      * - Conversion gain c1 (mA/V into the primary)
+        - 4.96
+        - 4.12
+        - 6.66
+      * - Primary capacitance (fF) and resistance (ohm) per side
+        - 150, 388
+        - 151, 1238
+        - 162, 173
+      * - Load over primary at f_LO
+        - 0.484
+        - 0.484
+        - 0.484
+      * - Detector gain (hold over primary)
+        - 0.688
+        - 0.523
+        - 0.607
+      * - Sensing angle against the trim axis (degrees)
+        - -0.9
+        - 3.8
+        - 2.4
+      * - Hold memory after 6 ns (%)
+        - 0.39
+        - 39.2
+        - 0.002
+      * - Detector noise at the hold (uV rms, LSB of hold)
+        - 62, 0.018
+        - 56, 0.029
+        - 70, 0.025
+      * - Edge jitter (ps rms)
+        - 0.53
+        - 0.49
+        - 0.40
+      * - Model's calibrated code
+        - 15
+        - 15
+        - 15
+      * - Null depth, transistors and model, worst of 4 (dB)
+        - 28.33, 28.75
+        - 25.42, 27.87
+        - 25.14, 25.97
+      * - Null error (dB)
+        - 0.42
+        - 2.45
+        - 0.84
+      * - LO line in the long train (dB)
+        - -16.2
+        - -36.0
+        - -15.5
+      * - Record: share within -30 dB, worst (dB)
+        - 100 %, -35.9
+        - 100 %, -34.7
+        - 100 %, -35.2
+
+Planted fault vco_pair_oversized
+   The patch tests/faults/vco_pair_oversized.patch enters both devices of the VCO's
+   cross-coupled pair with 72 fingers instead of 48. On a patched copy the tuning bench at tt
+   gives 4.559 to 5.464 GHz, so tune_high_tt (at least 5.6 GHz) fails. The model bench on the
+   same copy at tt needed one added tuning point and moved as follows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Design
+        - Fault
+      * - vtune for 5.300 GHz (V)
+        - 0.693
+        - 0.878
+      * - f at vtune 0.59, 0.69, 0.79 V (GHz)
+        - 5.110, 5.296, 5.454
+        - 4.888, 5.060, 5.203
+      * - LO amplitude, differential peak (V)
+        - 0.680
+        - 0.640
+      * - Wake delay and time constant (ps)
+        - 35, 475
+        - 26, 435
+      * - LSB at the primary (mV)
+        - 5.12
+        - 5.32
+      * - Null depth, transistors and model (dB)
+        - 28.33, 28.75
+        - 29.34, 28.87
+
+Run time
+   On the 2.0 GHz host of the run times below, with other runs sharing it, the model bench took
+   4.54 CPU-minutes at tt (4 min 27 s user and 5 s system), 4.91 at slow and 4.75 at fast, 14.2
+   CPU-minutes in all, about 0.84 of a first-cut tx run. Of this,
+   the transistor run takes about 80 s, the tuning points 59 s, the mixer 43 s, the generator
+   35 s, Verilator's build about 25 s and the long train 6 s.
+
+Limits of the model
+   The detector run does not clock the comparator, so its hold memory (0.39 % at tt) lacks the
+   comparator's kickback. The fits to the mismatch runs found 7 to 12 % (Calibration in
+   mismatch). At slow the hold has not settled 6 ns after the tone stops and keeps 39 %, which
+   the record at slow shows as 38.8 % of draws one code from the nearest code (17.1 % at tt),
+   still all within -30 dB. The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a
+   phase at f_LO, and the generator's pulses are taken isolated and added, so a pulse's effect
+   on its neighbour's shape is left out.
+
 Open points
 -----------
 

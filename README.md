@@ -43,6 +43,9 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 0 LSB | 0 LSB | cal_sweep | extracted mixer and DAC |
 | Trim DAC step, DAC alone (own row) | 36 to 60 uA | 48.0 uA | 45.2 uA | 50.0 uA | trimdac (signoff/anp_trimdac.toml) | extracted |
 | Mixer swing, one lobe times the LO (own row) | at least 250 mVpp | 399.8 mVpp | 390.6 mVpp | 389.7 mVpp | mixer (signoff/anp_mixer.toml) | extracted |
+| Model against transistors, worst null of 4 pulses at the model's code | within 3 dB at tt | 0.42 dB (28.75 against 28.33 dB) | 2.45 dB | 0.84 dB | model | model, and transistors with the extracted mixer and DAC |
+| Residual LO line in the model's 1024-pulse PSD, 2 MHz resolution | reported (stretch) | -16.2 dB | -36.0 dB | -15.5 dB | model | model |
+| Model calibrations within -30 dB, 1000 draws of feed-through and offset | reported | 100 %, worst -35.9 dB | 100 %, worst -34.7 dB | 100 %, worst -35.2 dB | model | model |
 
 The residual LO is the peak amplitude of the feed-through tone at f_LO, relative to the pulse's peak. The idle waveform also carries a 2f_LO tone that no trim code reaches and that does not fill the null, so its peak is reported beside it (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -62,12 +65,13 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## Using the design
 
-You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The two commands below set up the Python packages and build everything from source first.
+You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Verilator, Icarus Verilog, the `signoff` command and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`). The commands below set up the Python packages and build everything from source first.
 
 | Command | What it does |
 |---|---|
 | `make tx` | Runs the whole transmitter at typical, prints its figures and writes `build/tx_burst.png` (about 17 CPU-minutes on a 2.0 GHz host) |
 | `make test` | Runs the calibration logic testbench in Icarus and the tests of the project's measurements |
+| `make model-plots` | Runs the model bench at typical (about 4.5 CPU-minutes on a 2.0 GHz host) and draws the long train's PSD into `doc/model_psd_tt.png` |
 
 `make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
@@ -101,6 +105,7 @@ After ready, the VCO and the mixer follow tx_en. The generator stays idle for th
 | layout | Magic scripts of the drawn mixer and trim DAC (`make layout`), their merged extraction (`make extracted`) and pictures |
 | spice | Hand-written levels above them: anp_pulsegen, anp_signdet, anp_tx |
 | rtl | The calibration logic anp_cal in SystemVerilog and its d_cosim wrapper |
+| model | The real-number SystemVerilog model of the transmitter, of the feed-through and sign detector, and the model's testbench |
 | benches | ngspice decks, Tcl command benches, bench models and the Python measurements; benches/review holds the crossings and review runs outside CI |
 | signoff | The sign-off configurations (the transmitter and the two drawn cells), the locked limits and the pending list |
 | tests | The logic testbench, the measurement tests and the planted faults |
