@@ -55,6 +55,42 @@ def test_network_fit_needs_the_band():
         model_post.fit_network(frequency, z_prim)
 
 
+# Generator
+
+def generator_wave(path, bits=(1, 0)):
+    time = np.arange(0, 13.5e-9, STEP)
+    clk = np.where(((time - 1.025e-9) % 2e-9 < 1e-9) & (time > 1.025e-9), 1.2, 0.0)
+    gen_en = np.where(((time > 4.3e-9) & (time < 5.6e-9)) | ((time > 8.3e-9) & (time < 9.6e-9)), 1.2, 0.0)
+    data = np.where((time > 3.3e-9) & (time < 7.3e-9), 1.2 * bits[0], 1.2 * bits[1])
+    lf = np.full(time.size, 0.5e-3)
+    for launch, bit in ((6.025e-9, bits[0]), (10.025e-9, bits[1])):
+        x = (time - launch - 0.6e-9) / 200e-12
+        lf += (1 if bit else -1) * 0.15 * x * np.exp(-x * x) * math.sqrt(2 * math.e)
+    write_wave(path, {"time": time, "lf": lf, "lf_cm": np.full(time.size, 0.78), "clk": clk, "data": data,
+                      "gen_en": gen_en})
+
+
+def test_generator_tables(tmp_path):
+    path = tmp_path / "generator_wave.txt"
+    generator_wave(path)
+    figures, tables = model_post.measure_generator(str(path), 1.2)
+    print(figures)
+    assert figures["lf_idle_v"] == pytest.approx(0.5e-3, abs=5e-6)
+    assert figures["pulse_one_peak_mv"] == pytest.approx(150.0, rel=0.01)
+    assert figures["pulse_one_lobe_spacing_ps"] == pytest.approx(1e12 * math.sqrt(2) * 200e-12, abs=6)
+    assert abs(figures["pulse_one_net_area_pct"]) < 0.1
+    one, zero = np.array(tables["pulse_one"]), np.array(tables["pulse_zero"])
+    assert np.argmax(one) < np.argmin(one)
+    assert np.argmin(zero) < np.argmax(zero)
+
+
+def test_generator_wrong_bits(tmp_path):
+    path = tmp_path / "generator_wave.txt"
+    generator_wave(path, bits=(1, 1))
+    with pytest.raises(MeasureError):
+        model_post.measure_generator(str(path), 1.2)
+
+
 # VCO tuning
 
 def tuning_waves(tmp_path, frequencies, tau=400e-12, delay=100e-12):
@@ -146,6 +182,40 @@ def test_detector_gain_angle_and_memory(tmp_path):
     assert detector["angle_deg"] == pytest.approx(-10.0, abs=0.1)
     assert detector["offset_v"] == pytest.approx(offset, rel=1e-6)
     assert detector["memory"] == pytest.approx(0.05, rel=1e-3)
+
+
+# Model against transistors
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_takes_each_worst_pulse(tmp_path, monkeypatch, order):
+    depths = {"check_wave.txt": [31.0, 28.0, 30.0][::order], "model_check.txt": [29.0, 33.0, 30.5][::order]}
+
+    def fake(path, vdd):
+        return {"depths": depths[os.path.basename(path)], "f_lo": F_LO, "peak": 0.17,
+                "residual_db": -45.0, "swing": 0.34}
+
+    monkeypatch.setattr(model_post, "burst_figures", fake)
+    args = type("Args", (), {"dir": str(tmp_path), "vdd": 1.2, "code": 15})
+    figures = dict(line.split(" = ") for line in model_post.compare(args).splitlines() if " = " in line)
+    print(figures)
+    assert float(figures["null_depth_tx_db"]) == pytest.approx(28.0)
+    assert float(figures["null_depth_model_db"]) == pytest.approx(29.0)
+    assert float(figures["null_error_db"]) == pytest.approx(1.0)
+
+
+def test_compare_error_is_never_negative(tmp_path, monkeypatch):
+    depths = {"check_wave.txt": [25.0], "model_check.txt": [27.5]}
+    monkeypatch.setattr(model_post, "burst_figures", lambda path, vdd: {
+        "depths": depths[os.path.basename(path)], "f_lo": F_LO, "peak": 0.17, "residual_db": -45.0, "swing": 0.34})
+    args = type("Args", (), {"dir": str(tmp_path), "vdd": 1.2, "code": 15})
+    text = model_post.compare(args)
+    assert "null_error_db = 2.5" in text
+
+
+def test_compare_without_the_transistor_run(tmp_path):
+    args = type("Args", (), {"dir": str(tmp_path), "vdd": 1.2, "code": 15})
+    with pytest.raises(MeasureError):
+        model_post.compare(args)
 
 
 # Long train

@@ -1,4 +1,4 @@
-"""Model bench measurements: block parameters, model against transistors, long train, record."""
+"""Model bench measurements"""
 
 import argparse
 import json
