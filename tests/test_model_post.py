@@ -65,7 +65,7 @@ def generator_wave(path, bits=(1, 0)):
     lf = np.full(time.size, 0.5e-3)
     for launch, bit in ((6.025e-9, bits[0]), (10.025e-9, bits[1])):
         x = (time - launch - 0.6e-9) / 200e-12
-        lf += (1 if bit else -1) * 0.15 * x * np.exp(-x * x) * math.sqrt(2 * math.e)
+        lf -= (1 if bit else -1) * 0.15 * x * np.exp(-x * x) * math.sqrt(2 * math.e)
     write_wave(path, {"time": time, "lf": lf, "lf_cm": np.full(time.size, 0.78), "clk": clk, "data": data,
                       "gen_en": gen_en})
 
