@@ -818,7 +818,8 @@ Calibration record
    The residual after calibration is taken at the load through the network's ratio at f_LO and
    set against the model's pulse peak. At tt every draw meets -30 dB. The median is -49.0 dB,
    the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.1 % of the draws end one code
-   from the code nearest the feed-through's zero. The record costs under a second.
+   from the code nearest the feed-through's zero (none further). The drawn zeros span codes 12
+   to 19. The record costs under a second.
 
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so both
@@ -978,8 +979,8 @@ Limits of the model
    The detector run does not clock the comparator, so its hold memory (0.39 % at tt) lacks the
    comparator's kickback. The fits to the mismatch runs found 7 to 12 % (Calibration in
    mismatch). At slow the hold has not settled 6 ns after the tone stops and keeps 39 %, which
-   the record at slow shows as 38.8 % of draws one code from the nearest code (17.1 % at tt),
-   still all within -30 dB. The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a
+   the record at slow shows as 38.0 % of draws one code and 0.8 % two codes from the nearest
+   code (17.1 % one code at tt), still all within -30 dB. The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a
    phase at f_LO, and the generator's pulses are taken isolated and added, so a pulse's effect
    on its neighbour's shape is left out.
 
