@@ -818,7 +818,7 @@ Calibration record
    The residual after calibration is taken at the load through the network's ratio at f_LO and
    set against the model's pulse peak. At tt every draw meets -30 dB. The median is -49.0 dB,
    the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.1 % of the draws end one code
-   from the code nearest the feed-through's zero (none further). The drawn zeros span codes 12
+   from the code nearest the feed-through's zero (none further). The calibrated codes span 12
    to 19. The record costs under a second.
 
 Noise
