@@ -244,8 +244,9 @@ wrdata network_ac.txt zprim_re zprim_im zout_re zout_im
 .end"
 
 # Detector: a tone at the primary in phase, then in quadrature, with the LO of the VCO's amplitude
-# The tone is cancelled after 45 LO cycles (8.49 ns) by a second source in series, so the hold's
-# memory of it shows 8 ns later.
+# The hold connects at 0.5 ns and the comparator fires 6 ns into each 8 ns period, as in a SAR
+# step. The tone is cancelled after 45 LO cycles (8.49 ns, the period's end) by a second source
+# in series, so the held value at the next comparison is the hold's memory of it.
 set lo_amplitude [figure $tuning lo_amplitude_v]
 write_file $dir/detector.sp "model sign detector
 $header_lines
@@ -262,7 +263,8 @@ rrfp rfp_tone rf_p 50
 rrfn rfn_tone rf_n 50
 vhold hold_src 0 pwl(0 0 0.5n 0 0.55n {vddd})
 rhold hold_src hold_en 50
-vcmpclk cmp_clk 0 0
+vcmpclk cmp_src 0 pulse(0 {vddd} 6.5n 50p 50p 1.95n 8n)
+rcmpclk cmp_src cmp_clk 50
 xsd vdd 0 vddd rf_n rf_p lo_p lo_n hold_en cmp_clk cmp anp_signdet
 xwrfp rf_p 0 cparasitic c=30f
 xwrfn rf_n 0 cparasitic c=30f

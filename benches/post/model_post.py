@@ -240,16 +240,17 @@ def hold_level(wave, start, stop):
 
 def measure_detector(paths, frequency, trim_step):
     waves = [load(path, ("vlo", "vprim", "hold")) for path in paths]
-    offset = hold_level(waves[2], 8.0e-9, 8.4e-9)
+    # Held values just before the comparator fires at 6.5 and 14.5 ns
+    offset = hold_level(waves[2], 6.25e-9, 6.45e-9)
     injections, responses = [], []
     for wave in waves[:2]:
-        tone, _ = phasor_to_lo(wave, "vprim", 5.0e-9, 8.4e-9, frequency)
+        tone, _ = phasor_to_lo(wave, "vprim", 3.0e-9, 6.45e-9, frequency)
         injections.append(tone)
-        responses.append(hold_level(wave, 8.0e-9, 8.4e-9) - offset)
+        responses.append(hold_level(wave, 6.25e-9, 6.45e-9) - offset)
     angle, sense = txmeasure.sensing_angle(trim_step, injections, responses)
     if abs(responses[0]) <= 0.0:
         raise MeasureError("the detector did not respond to the tone in phase")
-    memory = (hold_level(waves[0], 14.3e-9, 14.5e-9) - offset) / responses[0]
+    memory = (hold_level(waves[0], 14.25e-9, 14.45e-9) - offset) / responses[0]
     return {"gain": abs(sense), "angle_deg": angle, "offset_v": offset, "memory": memory}
 
 
