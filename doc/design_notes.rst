@@ -733,8 +733,9 @@ The model's equations, with each parameter's block run:
      - The hold gets gain times the residual projected on the sensing axis, plus offset, seeded
        noise and memory times the previous held value, and cmp is its sign at cmp_clk
      - Gain, sensing angle against the trim axis and offset from tones of 5 mV in phase and in
-       quadrature at the primary, memory from the held value 6 ns after the tone stops
-       (detector.sp). Noise from noise.sp
+       quadrature at the primary, read just before the comparator fires 6 ns into the step.
+       Memory from the held value at the next comparison, with the tone stopped at the step's end
+       (detector.sp, the comparator clocked as in a SAR step). Noise from noise.sp
 
 The trim axis is the direction of D, so ft_i and ft_q of the detector model are F on that axis
 and across it, and the LSB is the magnitude of D.
@@ -817,7 +818,7 @@ Calibration record
 
    The residual after calibration is taken at the load through the network's ratio at f_LO and
    set against the model's pulse peak. At tt every draw meets -30 dB. The median is -49.0 dB,
-   the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.1 % of the draws end one code
+   the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.0 % of the draws end one code
    from the code nearest the feed-through's zero (none further). The calibrated codes span 12
    to 19. The record costs under a second.
 
@@ -897,20 +898,20 @@ Parameters by corner
         - 0.484
         - 0.484
       * - Detector gain (hold over primary)
-        - 0.688
-        - 0.523
-        - 0.607
+        - 0.686
+        - 0.451
+        - 0.606
       * - Sensing angle against the trim axis (degrees)
         - -0.9
-        - 3.8
-        - 2.4
-      * - Hold memory after 6 ns (%)
-        - 0.39
-        - 39.2
-        - 0.002
+        - 3.9
+        - 2.3
+      * - Hold memory at the next comparison (%)
+        - 0.54
+        - 31.7
+        - 0.005
       * - Detector noise at the hold (uV rms, LSB of hold)
         - 62, 0.018
-        - 56, 0.029
+        - 56, 0.034
         - 70, 0.025
       * - Edge jitter (ps rms)
         - 0.53
@@ -970,19 +971,22 @@ Planted fault vco_pair_oversized
 
 Run time
    On the 2.0 GHz host of the run times below, with other runs sharing it, the model bench took
-   4.54 CPU-minutes at tt (4 min 27 s user and 5 s system), 4.91 at slow and 4.75 at fast, 14.2
-   CPU-minutes in all, about 0.84 of a first-cut tx run. Of this,
-   the transistor run takes about 80 s, the tuning points 59 s, the mixer 43 s, the generator
-   35 s, Verilator's build about 25 s and the long train 6 s.
+   4.48 CPU-minutes at tt (4 min 24 s user and 5 s system), 4.56 at slow and 4.63 at fast, 13.7
+   CPU-minutes in all, about 0.8 of a first-cut tx run of 17 CPU-minutes. At tt the transistor
+   run took 101 s of wall time, the tuning points 52 s, the mixer 34 s, the generator 23 s,
+   the detector 10 s and the noise runs 7 s, and Verilator's build and the model's runs most of
+   the rest.
 
 Limits of the model
-   The detector run does not clock the comparator, so its hold memory (0.39 % at tt) lacks the
-   comparator's kickback. The fits to the mismatch runs found 7 to 12 % (Calibration in
-   mismatch). At slow the hold has not settled 6 ns after the tone stops and keeps 39 %, which
-   the record at slow shows as 38.0 % of draws one code and 0.8 % two codes from the nearest
-   code (17.1 % one code at tt), still all within -30 dB. The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a
-   phase at f_LO, and the generator's pulses are taken isolated and added, so a pulse's effect
-   on its neighbour's shape is left out.
+   The detector run keeps 0.54 % of the previous step at tt, while the fits to the mismatch
+   runs found 7 to 12 % (Calibration in mismatch). The detector run drives the primary from
+   50 ohm sources, not through the output network, and the difference has not been followed
+   further. At slow the hold
+   has not settled 6 ns into a step and keeps 31.7 %, and its gain falls to 0.45. The record at
+   slow shows this as 36.1 % of draws one code and 0.8 % two codes from the nearest code
+   (17.0 % one code at tt), still all within -30 dB. The conversion is a cubic in the
+   instantaneous lf, so the mixer's own delay is a phase at f_LO, and the generator's pulses
+   are taken isolated and added, so a pulse's effect on its neighbour's shape is left out.
 
 Open points
 -----------
