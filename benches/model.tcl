@@ -440,6 +440,7 @@ run_ngspice $dir check.sp
 
 # Long pseudo-random train and the calibration record on the model
 run_model +mode=train +code=$code +wave=$dir/model_train.txt
+
 # Calibration record: feed-through and comparator offset drawn with the mismatch runs' spreads
 # The offset sigma is the offset bench's 0.757 mV (sign-off run at tt). The in-phase zeros of the
 # ten mismatch samples at tt (make mismatch-sweep, design notes) give the feed-through's spread in
