@@ -497,6 +497,74 @@ Generator locked to the clock, attempt 1
    with no unity-gain crossing at slow. Two fixed output poles alone reached 21.7 to 23.5 dB of
    sidelobe with tails of 4.5 to 7.4 % into the next window.
 
+Generator lobe shape needed for the sidelobe row
+   A numerical model of the pulsegen post (the same 2 ns window centred on the pulse, the same
+   spectrum and the same sidelobe figure) gives, for a doublet of two equal lobes: rectangular
+   lobes reach 16 to 22 dB with one or two output poles before the tail into the next window
+   exceeds 5 %; trapezoidal lobes reach 26 to 29 dB only once each ramp lasts a third of the lobe
+   or more; and a rectangular doublet whose steps are ramps of 0.4 to 0.5 ns, with lobes 0.55 to
+   0.6 ns apart and an 80 ps output pole, reaches 27 to 33 dB with its peak at 525 to 585 MHz and
+   under 1 % of its peak left at the next window. The lobes must therefore be about 0.6 ns apart
+   at every corner, which a loop has to hold, and the output current must ramp over most of a
+   lobe, not only its gate.
+
+Generator locked to the clock, attempt 2
+   Neither attempt 2 nor attempt 3 was taken into the design, so their cells and benches (anp_dll,
+   the reworked anp_shaper and the dll bench) are not in the tree. The delay-locked loop (anp_dll) divides the clock by two, so q launches a replica line of two
+   anp_delay cells at code 10 for one period of every two. Its pump takes 1.5 units (of the
+   ib_dly2 reference) up while q is low and 4 units (of ib_dly1) down while both the replica
+   output and q are high, onto about 1 pF. The replica output is then high for 3/8 of the 2 ns
+   half-frame, whatever the corner, so each cell delays by about 0.62 ns. The detector is a
+   linear, time-averaged one with a single equilibrium: a replica that never rises only drives
+   the delay shorter, so it cannot lock to a harmonic, and it has no bang-bang limit cycle.
+   The control voltage sets the current of a degenerated NMOS, mirrored into the four cells. The
+   shaper's six steering gates (push and pull to lf_p, lf_n and the dump) are ramped at the same
+   slope both ways between clamps (a source of one unit and a switched sink of two units of
+   45 uA into about 30 fF, or the mirror image), and the steering devices are narrow (6 um and
+   3 um) so that the current follows the ramp instead of switching at its middle. On the
+   schematic (pulsegen bench, burst from 182 ns after the loop has locked from its operating
+   point, build/sim_pg2_*) the lobes were 0.64, 0.63 and 0.60 ns apart at tt, slow and fast.
+   At tt the LF peak was 570 MHz, the null 29.24 dB, the worst net area 2.99 % and the sidelobe
+   21.77 dB; at fast the peak was 582 MHz, the null 29.13 dB and the sidelobe 17.01 dB. At slow
+   the post gave no figure: the pulse's energy centre lies 1.49 ns after its launch (1.22 ns
+   at tt, 1.00 ns at fast), so the post's window search, which starts 0.6 ns after the launch,
+   settled on the boundary between two pulses for every pulse after the first. The waveform at
+   slow is a clean doublet of 0.17 V lobes. The loop's own bench (dll, build/sim_dll_*: the
+   supply ramped from 10 to 60 ns with the clock running and the generator idle) locked 0.074,
+   0.053 and 0.066 us after 90 % supply at tt, slow and fast, with the two-cell replica delay
+   settled at 1.231, 1.155 and 1.144 ns and no frame-to-frame movement over the last 20 frames
+   (printed as about 1e-10 ps, which that run could not judge as ps, and the run was not
+   repeated). The generator's supply current rose from 0.33 to
+   0.92 mA idle and from 0.94 to 1.44 mA in the burst. Not taken in: the sidelobe misses at tt
+   and fast because the gate ramps are set by fixed currents into MOS gate capacitance, so they
+   are about 0.4 ns at tt and shorter at fast while the lobes stay locked, and the pulse comes
+   late at slow because those ramps are slower there.
+
+Generator locked to the clock, attempt 3
+   Two changes were tried on attempt 2, whose loop stays as it was. First, the ramp drivers took
+   their current from a fifth output of the loop (four times a delay cell's current, into a
+   diode of the shaper), so that the ramps would track the locked lobes. Run by hand on the
+   pulsegen deck with the same cells, this made the ramps faster, not steadier: 579 MHz and
+   19.91 dB at tt, 590 MHz and 16.86 dB at fast, and at slow the same window failure as
+   attempt 2. It was dropped. Second, the six gate capacitors grew from 3.5 um to 5 um square
+   (about 19 to 39 fF), so that each ramp lasts most of a lobe. On the schematic (pulsegen
+   bench, build/sim_pg3_*) tt met every generator row: LF peak 545.5 MHz, sidelobe
+   28.77 dB, null 25.50 dB and 8 of 8 bits, but the worst net area rose to 6.90 % and the tail
+   at the next window to 2.37 %. At fast the sidelobe was 19.08 dB (peak 555 MHz, null
+   29.63 dB, net area 2.18 %), and at slow the post again gave no figure (pulse centre
+   1.54 ns after the launch). Re-centred by hand on the first pulse's own centre, the slow
+   burst gave 22.83 dB, a 15.20 dB null and 27.2 % net area, so the late window is not the only
+   fault there. The OTA loop (ota_loop bench, build/sim_ota3_*) kept 122.1 and 86.6 degrees at
+   tt and fast, but at slow its loop gain no longer crossed 0 dB; the present design's loop has
+   only 2.84 dB of DC gain there (134.6 degrees), so the narrower steering devices, which change
+   the idle load on the hold node, were enough to lose it. Not taken in: the gate ramps still
+   come from fixed currents into MOS capacitance between threshold-set clamps, so their length
+   follows the corner (sidelobe 28.8 dB at tt, 19.1 dB at fast) while the loop holds the lobe
+   spacing; the slower ramps add latency and cost balance; and the OTA loop fails at slow. The
+   shaping stage needs ramps whose length is set by the locked lobe (for example a fixed
+   fraction of the delay cells' own ramps) and whose swing does not depend on thresholds, and
+   the hold OTA needs more loop gain before any change to its load.
+
 Residual LO measurement
    The residual after calibration was first taken as the peak of the whole idle waveform at the
    load. In mismatch that waveform carries a 2f_LO tone from the quad that no trim code

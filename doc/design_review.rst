@@ -150,14 +150,18 @@ unless a line says extracted.
        design point near 500 MHz, with its first sidelobe only 14.7 dB under the peak. The lobes
        span 0.43 to 0.65 ns over the corners.
      - misses the design point
-     - Not fixed. One attempt was built and not taken into the design: a delay-locked loop on a
-       replica line of four delay cells, a charge pump of 40 uA onto 0.25 pF and ramp-driven
-       push and pull gates with a second output pole. It placed the peak at 550.5 MHz at tt and
-       locked in 0.12 to 0.16 us, but its sidelobe was 19.5 dB at tt and 18.1 dB at fast, its
-       loop settled into a 95 ps limit cycle at fast, its operating point failed at slow, and the
-       whole transmitter's null fell from 30 to 23.9 dB at tt. The design notes record it.
+     - Not fixed after three recorded attempts, none taken into the design. Attempt 1, a
+       delay-locked loop on four delay cells with a 40 uA pump and ramp-driven gates, placed the
+       peak at 550.5 MHz at tt, but its sidelobe was 19.5 dB at tt and 18.1 dB at fast and its
+       loop settled into a limit cycle at fast. Attempts 2 and 3 used a linear loop with one
+       equilibrium (locked in 0.053 to 0.074 us at every corner) and gates ramped between
+       clamps. Attempt 3 met every generator row at tt (545.5 MHz, 28.77 dB), but reached only
+       19.1 dB at fast, its pulse came too late to measure at slow and the OTA loop lost its
+       crossing at slow. The ramps come from fixed currents into MOS capacitance, so their
+       length follows the corner while the loop holds the lobes. The design notes record all
+       three, with the lobe shape that the row needs.
      - generator_peak and generator_sidelobe rows (pulsegen bench), on the pending list with
-       their figures.
+       their best figures.
    * - F2
      - In 10 mismatch samples the residual after calibration ended at -35.5 to -43.6 dB whatever
        the code, and calibration made two samples worse.
