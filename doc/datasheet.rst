@@ -1,0 +1,375 @@
+anknotchpulse datasheet
+=======================
+
+anknotchpulse is a duty-cycled impulse-radio UWB transmitter macro for IHP SG13G2 at 1.2 V. It
+sends one BPSK monocycle per clock cycle at up to 500 Mpulse/s. The monocycle is up-converted by
+an LC VCO in a Gilbert mixer, so the emitted spectrum has a null at the LO frequency. You tune
+the LO onto a 5 GHz WLAN channel, and the null spares a co-located WLAN receiver. At every
+power-up the macro cancels its own LO feed-through, which would otherwise fill the null, with a
+sign detector, a 5-bit trim DAC and a SAR.
+
+Features:
+
+* null depth of 23.8 dB or more at the LO frequency at every corner (20.4 dB in mismatch)
+* LO feed-through calibrated at power-up in 64 ns, with no external trim
+* 5.2 to 5.4 GHz LO over every corner with one tuning voltage
+* VCO wake within 1 dB in 2 ns, so the radio is off between bursts
+* 8 mW at 500 Mpulse/s (16 pJ a pulse)
+
+Block diagram
+-------------
+
+::
+
+    clk, data ─► monocycle generator ─lf_p/lf_n─► Gilbert mixer ─rf_p/rf_n─► autotransformer ─► antenna
+    pw[1:0]   ─►  (delay cells, shaper, OTA)        ▲    (two tails)   │        (off chip)       (off chip)
+                                                    │   tail_a/tail_b ◄── trim DAC ◄── code, half ──┐
+    vtune ─► LC VCO ─ind_p/ind_n (LO)───────────────┤                                               │
+             (tank inductor off the macro)          └────────► sign detector ── cmp ──► anp_cal (SAR)
+                                         rf_p/rf_n ──────────► (sampler, StrongARM) ◄── hold_en, cmp_clk
+    rst_n, tx_en ─────────────────────────────────────────────────────────────────────► anp_cal
+
+The blocks are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - Cells
+     - Function
+   * - Monocycle generator
+     - anp_inbuf, anp_delay, anp_shaper, anp_ota (spice/anp_pulsegen.spice)
+     - Latches data on the rising clock edge and launches a monocycle from the falling edge.
+       Current-starved delay cells time the two lobes, and a push-pull shaping stage drives them
+       into rppd loads held at 0.82 V by a unity-gain OTA. The data bit sets the polarity.
+   * - LC VCO
+     - anp_vco
+     - Cross-coupled NMOS pair with MOS varactors and a switched tail. A pre-charge pulse at
+       enable starts the oscillation.
+   * - Gilbert mixer
+     - anp_mixer (drawn)
+     - NMOS transconductor with split tails (tail_a, tail_b) and an rppd degeneration resistor,
+       NMOS switching quad, output to the autotransformer primary.
+   * - Trim DAC
+     - anp_trimdac (drawn)
+     - 5-bit binary current steering between tail_a and tail_b, 48 uA a step at typical, with a
+       half step for rounding during calibration.
+   * - Sign detector
+     - anp_sampler, anp_strongarm, anp_holdbias (spice/anp_signdet.spice)
+     - Samples the residual LO at the primary with switches driven by the LO and compares the
+       held voltages in a StrongARM latch.
+   * - Shared bias
+     - anp_bias
+     - One self-biased rppd reference feeds the VCO tail, the mixer tails, the DAC unit, the pulls,
+       the delay cells and the OTA, so the pulse, the feed-through and the trim step scale
+       together.
+   * - Calibration logic
+     - anp_cal (rtl/anp_cal.sv)
+     - Sequencer and SAR, clocked by clk, in SystemVerilog.
+
+Pins
+----
+
+The xschem symbol xschem/anp_tx.sym places the macro in a schematic. It netlists as an instance
+of the subcircuit anp_tx in spice/anp_tx.spice, which it includes, with the pins in the order
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V RF and analog supply and ground
+   * - vddd
+     - supply
+     - 1.2 V supply of the comparator, the DAC drivers and the logic
+   * - clk
+     - input
+     - Reference clock, 500 MHz for a 500 Mpulse/s burst
+   * - data
+     - input
+     - Bit to send, latched on the rising clock edge. 1 gives a positive first lobe
+   * - rst_n
+     - input
+     - Power-up reset, active low. Its release starts calibration
+   * - tx_en
+     - input
+     - Burst enable, sampled on rising clock edges
+   * - pw1, pw0
+     - input, static
+     - Pulse width code. 10 is the design point
+   * - vtune
+     - input, analog
+     - VCO tuning voltage
+   * - ind_p, ind_n
+     - analog
+     - Tank inductor terminals (the LO)
+   * - rf_p, rf_n
+     - output, analog
+     - Mixer output to the autotransformer primary, whose centre tap is at vdd
+   * - ready
+     - output
+     - Calibration done
+   * - code4 to code0
+     - output
+     - Calibrated trim code, most significant bit first
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd, vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 500
+     -
+     - MHz
+   * - clk, data edges (through 50 ohm)
+     -
+     - 50
+     -
+     - ps
+   * - vtune
+     - 0.1
+     -
+     - 1.1
+     - V
+   * - rst_n low after supplies and clk are valid
+     - 1
+     -
+     -
+     - us
+
+The macro needs these parts around it, which its benches model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+   * - Tank inductor between ind_p and ind_n, centre tap at vdd
+     - 0.8 nH a half, Q of 10 at 5.3 GHz (benches/models/tank.spice)
+   * - Output autotransformer from rf_p and rf_n, centre tap at vdd
+     - 2:1, k of 0.843 (benches/models/output.spice)
+   * - Antenna
+     - 100 ohm differential, with 150 fF of pad a side
+
+Using the macro
+---------------
+
+Power-up and calibration
+   Hold rst_n low for at least 1 us after the supplies and clk are valid, so that the bias
+   reference has settled. Releasing rst_n starts calibration. The logic turns on the VCO and the
+   mixer, keeps the generator idle and sets the code to 10000. After one settling period and one
+   pre-calibration period (8 ns each, four clock cycles), five SAR steps decide the code from the
+   most significant bit down. In each step the sampler demodulates the residual LO at the
+   primary onto its hold capacitors, half a trim step is moved from tail_a to tail_b so that the
+   code is rounded rather than truncated, and the StrongARM fires in the step's last clock cycle.
+   The final code is applied for one check period with the hold capacitors disconnected, and
+   ready rises 64 ns after rst_n is released. The code is held on code4 to code0 until the next
+   reset. vtune must already sit at the channel's value during calibration, because the
+   feed-through's phase depends on the LO frequency.
+
+Sending a burst
+   After ready, the VCO and the mixer follow tx_en. Raise tx_en synchronously with clk. The VCO
+   is within 1 dB of its amplitude about 2 ns after it is enabled, and the generator stays idle
+   for three clock cycles, so the first bit sent is the one latched on the fourth rising edge
+   after tx_en is seen high. Each bit is latched on a rising clock edge and its monocycle is
+   launched from the next falling edge. The last bit sent is the one latched on the last rising
+   edge with tx_en high. The VCO and the mixer stay on for two more clock cycles, so that the
+   last pulse is sent whole, and then turn off.
+
+Choosing the channel
+   The null sits at the LO frequency, which vtune sets (see the tuning curve below). Channel 60
+   (5.300 GHz) needs about 0.69 V at typical, 0.49 V at slow and 0.93 V at fast, so vtune must
+   come from a frequency loop or a per-part setting. The null depth below is the highest level
+   within 10 MHz of the LO, so the LO must be held within a few MHz of the channel.
+
+Pulse width
+   pw1 and pw0 set the delay cells' starving current. Code 10 is the design point, at which
+   every figure below was measured.
+
+Characteristics
+---------------
+
+Figures from the ``.ci/run`` of a clean clone (signoff run of signoff/anknotchpulse.toml), tx
+bench on transistors with the extracted mixer and DAC, other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Null depth, worst of 8 pulses (dB)
+     - at least 15
+     - 28.2
+     - 23.9
+     - 25.8
+   * - Residual LO after calibration, f_LO tone (dB)
+     - at most -30
+     - -45.4
+     - -45.4
+     - -44.5
+   * - Peak of the idle waveform after calibration (dB)
+     - reported
+     - -40.6
+     - -42.5
+     - -38.6
+   * - Residual LO before calibration (dB)
+     - reported
+     - -41.4
+     - -45.1
+     - -40.6
+   * - Swing at the 100 ohm load (mVpp)
+     - at least 250
+     - 340.9
+     - 378.7
+     - 289.3
+   * - Power in a 500 Mpulse/s burst (mW)
+     - at most 20
+     - 7.94
+     - 5.64
+     - 9.72
+   * - Wake to within 1 dB (ns)
+     - at most 5
+     - 0.97
+     - 1.91
+     - 1.25
+   * - Tuning range (GHz)
+     - 5.0 to 5.6 (tt), 5.2 to 5.4
+     - 4.73 to 5.77
+     - 4.83 to 5.91
+     - 4.63 to 5.56
+
+In 10 fixed-seed mismatch samples at tt the residual after calibration is -41.1 dB or lower, the
+idle peak -37.7 dB or lower and the null 20.4 dB or more. The comparator's offset sigma is
+0.757 mV (30 samples).
+
+Curves
+------
+
+Each plot is drawn by ``make datasheet-plots`` from the runs named under it (benches/post/
+datasheet_plots.py, benches/post/tx_post.py and benches/post/model_post.py).
+
+.. figure:: tx_burst_tt.png
+
+   The 8-bit burst at the antenna after calibration and wake, and the single-period spectrum of
+   its worst pulse with the null at f_LO. Transistors with the extracted mixer and DAC, tx bench
+   at tt of the sign-off run.
+
+.. figure:: model_psd_tt.png
+
+   PSD of a pseudo-random train of 1024 pulses from the model at tt, with the null and the
+   residual LO line marked. Model bench at tt of the sign-off run.
+
+.. figure:: monocycle.png
+
+   One monocycle at the generator's output (lf_p - lf_n) and its single-period spectrum.
+   Schematic generator loaded by the extracted mixer, pulsegen bench at tt of the sign-off run.
+
+.. figure:: tuning_curve.png
+
+   f_LO against vtune at the three corners, with the 5.2 to 5.4 GHz band. Schematic VCO with its
+   loads, ``make datasheet-runs``.
+
+.. figure:: wake.png
+
+   The LO after vco_en rises at 1 ns at the three corners. Schematic VCO, wake bench of the
+   sign-off run. The dashed line is 5 ns after the enable.
+
+.. figure:: calibration.png
+
+   Trim code and the f_LO tone at the load during calibration, at tt and in one mismatch sample.
+   Transistors with the extracted mixer and DAC, tx bench of the sign-off run.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Mixer (layout/anp_mixer.tcl)
+     - Trim DAC (layout/anp_trimdac.tcl)
+   * - .. image:: anp_mixer_layout.png
+     - .. image:: anp_trimdac_layout.png
+
+Model
+-----
+
+model/anp_tx_model.sv is a real-number SystemVerilog model of the whole transmitter, from the
+generator's lf output to the 100 ohm load, with anp_cal itself as its SAR and
+model/anp_signdet_model.sv for the feed-through, the trim and the sign detector. Its equations
+are the following:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Equation
+   * - Generator
+     - lf(t) is the sum over launches of the measured pulse of the launch's bit, read from the
+       clock's falling edge, with each second lobe moved by a seeded draw of the edge jitter
+   * - VCO
+     - vlo = A w(t) cos(phi), with dphi/dt = 2 pi f(vtune) piecewise linear through measured
+       points, and w(t) = 1 - exp(-(t - t_en - t_d)/tau) after the enable
+   * - Mixer
+     - Current into the primary i = w(t) Re{[F + (code - 16) D + c1 lf + c2 lf^2 + c3 lf^3]
+       exp(j phi)}, where F is the feed-through at mid-code and D the trim step as phasors
+   * - Output network
+     - The autotransformer of the bench per side in four state equations, with the primary's
+       capacitance and conductance fitted to an AC run
+   * - Sign detector
+     - The hold takes gain times the residual projected on the sensing axis, plus offset,
+       seeded noise and a memory of the previous comparison, and cmp is its sign at cmp_clk
+
+The model bench (benches/model.tcl) makes every parameter from block runs of the transistors at
+the same corner, calibrates with the model, runs the transistors once at the model's code with
+four pulses, and compares the two on the tx bench's single-period spectrum. It then sends a
+pseudo-random train of 1024 pulses through the model for its PSD, and calibrates 1000 times with
+drawn feed-through and detector errors.
+
+At tt the model's null is 28.9 dB against 28.2 dB on the transistors (0.76 dB apart, at most
+3 dB allowed), 2.78 dB apart at slow and 0.28 dB at fast. The LO line of the long train is
+-15.1, -35.9 and -14.7 dB under the PSD peak at tt, slow and fast (2 MHz resolution). It holds
+the part of each pulse that does not change sign with the bit as well as the residual. In 1000
+calibrations with drawn feed-through and detector errors every draw meets -30 dB at every
+corner (worst -36.3 dB at tt).
+
+Noise
+   ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
+   figures are estimates from .noise at an operating point. The sampler and hold give about
+   60 uV rms at the hold, a few hundredths of an LSB, which the model adds to every comparison.
+   The StrongARM's own noise during its decision is not part of this estimate. The delay cell
+   gives about 0.5 ps rms of edge jitter, which moves the second lobe without changing either
+   lobe's area and adds about 3e-5 of a lobe at the edge of the null window.
+
+Open items
+----------
+
+The rows and findings still open are listed, with their reasons, in signoff/pending, which CI
+prints. The generator's LF peak lies at 724.5 MHz rather than near 500 MHz and its sidelobe is 13
+to 15 dB, after three attempts recorded in the design notes. The detector's hold settles slowly
+at slow, the mixer's tail leaves saturation at the lobe peak at slow, and in 2 of 10 mismatch
+samples the calibrated code is one LSB from the best code. Every specification row above holds.

@@ -15,6 +15,8 @@ anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP S
 
 ## Results
 
+The datasheet is doc/datasheet.rst. The latest clean-clone `.ci/run` (56 min, 398 CPU-minutes on 8 cores of a 2.0 GHz host) gave null depths of 28.2, 23.9 and 25.8 dB, residuals of -45.4, -45.4 and -44.5 dB and idle peaks of -40.6, -42.5 and -38.6 dB at tt, slow and fast, model agreement 0.76 dB, and every row met except the two generator rows on the pending list. The table below is from the run before the mixer's floorplan change.
+
 Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of this tree, on 8 cores of a 2.0 GHz host. It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench simulates their extracted netlists (capacitance only). The other blocks are schematics. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
