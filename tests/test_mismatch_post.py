@@ -16,7 +16,7 @@ START, CODE_STEP, CODES = 68e-9, 2e-9, 32
 FIRES = [25e-9, 33e-9, 41e-9, 49e-9, 57e-9]
 
 
-def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7, durations=None):
+def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7, durations=None, second=0.0):
     """A run with a straight-line residual over the codes and a detector with a known zero."""
     durations = np.full(CODES, CODE_STEP) if durations is None else np.asarray(durations)
     starts = START + np.concatenate([[0.0], np.cumsum(durations)[:-1]])
@@ -31,7 +31,7 @@ def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7,
     sweep = time >= START
     code[sweep] = np.searchsorted(starts, time[sweep], side="right") - 1
     phasor = offset + slope * code
-    vout = np.real(phasor * np.exp(1j * (omega * time + lo_phase)))
+    vout = np.real(phasor * np.exp(1j * (omega * time + lo_phase))) + second * np.cos(2 * (omega * time + lo_phase))
     hold_en = ((time >= 19e-9) & (time < 59e-9)) * 1.2
     cmp_clk = np.zeros(time.shape)
     for fire in FIRES:
@@ -114,3 +114,17 @@ def test_uneven_code_times(tmp_path):
     assert figures["zero_code"] == pytest.approx(12.3, abs=0.02)
     assert figures["best_code"] == 12
     assert figures["codes_settling"] == 0
+
+
+def test_best_residual_is_the_idle_peak(tmp_path):
+    # A code-independent 2 mV tone at 2f_LO raises the peak at the best code, never the tone
+    slope = 1e-3 + 0j
+    path = tmp_path / "wave.txt"
+    synthetic(path, -20.0 * slope, slope, sar_code=20, hold_gain=3e-3, hold_zero=20.0, second=2e-3)
+    status, figures, text = run(path, "--peak", "0.2")
+    assert status == 0, text
+    assert figures["best_code"] == 20
+    assert figures["tone_best_code"] == 20
+    assert figures["best_residual_db"] == pytest.approx(20 * math.log10(2e-3 / 0.2), abs=0.5)
+    assert figures["tone_best_residual_db"] < -60
+    assert figures["sweep_at_sar_db"] == pytest.approx(figures["best_residual_db"], abs=0.01)

@@ -85,7 +85,7 @@ def test_lo_frequency():
 # Whole tx measurement on a synthetic bench waveform
 
 def synthetic_burst(bits, defects=None, flipped=None, residual_pre=0.02, residual_post=0.003,
-                    second_post=0.0):
+                    second_post=0.0, post_phase=-math.pi / 2):
     """A bench waveform with calibration windows and a burst of ideal pulses."""
     defects = defects or {}
     time = np.arange(0, 60e-9, STEP)
@@ -101,7 +101,8 @@ def synthetic_burst(bits, defects=None, flipped=None, residual_pre=0.02, residua
 
     # Residual LO before and after the code is set
     vout += np.where((time > 2e-9) & (time < 10e-9), residual_pre * np.sin(2 * math.pi * F_LO * time), 0.0)
-    vout += np.where((time > 20e-9) & (time < 28e-9), residual_post * np.sin(2 * math.pi * F_LO * time), 0.0)
+    vout += np.where((time > 20e-9) & (time < 28e-9),
+                     residual_post * np.cos(2 * math.pi * F_LO * time + post_phase), 0.0)
     vout += np.where((time > 20e-9) & (time < 28e-9), second_post * np.cos(4 * math.pi * F_LO * time), 0.0)
 
     # Bits latched on rising edges from 32 ns, launched on the falling edge after
@@ -155,11 +156,39 @@ def test_wrong_polarity_counts():
     assert figures["bits_ok"] == 7
 
 
-def test_residual_is_the_lo_tone_not_its_harmonic():
-    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.001, second_post=0.006), VDD)
-    assert figures["residual_lo_db"] == pytest.approx(20 * math.log10(0.001 / 0.2), abs=0.3)
+def test_residual_is_the_idle_peak_not_the_tone():
+    # A 1 mV tone at f_LO under a 6 mV tone at 2f_LO, both peaking together: the residual is the
+    # 7 mV peak, and the tones stay apart as diagnostics
+    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.001, second_post=0.006,
+                                                   post_phase=0.0), VDD)
+    assert figures["residual_lo_db"] == pytest.approx(20 * math.log10(0.007 / 0.2), abs=0.3)
+    assert figures["residual_tone_db"] == pytest.approx(20 * math.log10(0.001 / 0.2), abs=0.3)
     assert figures["residual_2lo_db"] == pytest.approx(20 * math.log10(0.006 / 0.2), abs=0.3)
-    assert figures["residual_peak_db"] == pytest.approx(20 * math.log10(0.007 / 0.2), abs=0.6)
+
+
+def test_residual_peak_with_the_tones_out_of_phase():
+    # A 4 mV tone in quadrature with the LO and 2 mV at 2f_LO: the peak of the sum is 6 mV
+    time = np.arange(0, 2e-9, STEP)
+    phase = 2 * math.pi * F_LO * time
+    expected = np.max(np.abs(0.004 * np.cos(phase - math.pi / 2) + 0.002 * np.cos(2 * phase)))
+    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.004, second_post=0.002), VDD)
+    assert expected == pytest.approx(0.006, rel=0.01)
+    assert figures["residual_lo_db"] == pytest.approx(20 * math.log10(expected / 0.2), abs=0.2)
+    assert figures["residual_lo_db"] > figures["residual_tone_db"] + 3.0
+
+
+@pytest.mark.parametrize("phase, in_phase, quadrature", [(0.0, 3.0, 0.0), (-math.pi / 2, 0.0, -3.0),
+                                                         (math.pi, -3.0, 0.0), (math.pi / 2, 0.0, 3.0)])
+def test_residual_tone_parts_against_the_lo(phase, in_phase, quadrature):
+    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.003, post_phase=phase), VDD)
+    assert figures["residual_tone_i_mv"] == pytest.approx(in_phase, abs=0.05)
+    assert figures["residual_tone_q_mv"] == pytest.approx(quadrature, abs=0.05)
+
+
+def test_second_harmonic_parts_against_the_lo():
+    figures, _ = txmeasure.measure(synthetic_burst(PATTERN, residual_post=0.0, second_post=0.006), VDD)
+    assert figures["residual_2lo_i_mv"] == pytest.approx(6.0, abs=0.1)
+    assert figures["residual_2lo_q_mv"] == pytest.approx(0.0, abs=0.1)
 
 
 def test_residual_windows_not_swapped():

@@ -106,7 +106,11 @@ def main():
         residual = np.where(settled, np.abs(phasors), np.abs(offset + slope * codes))
         if precal and not settled[args.codes // 2]:
             residual[args.codes // 2] = abs(lo_referred(time, wave, f_lo, *precal))
-        best = int(np.argmin(residual))
+        tone_best = int(np.argmin(residual))
+
+        # Best code by the residual's own measure, the idle peak, among the codes that settled
+        peaks = np.array([txmeasure.peak_amplitude(time, wave["vout"], end - args.window, end) for end in ends])
+        best = int(np.argmin(np.where(settled, peaks, np.inf)))
         axis = slope / abs(slope)
         in_phase = (phasors * axis.conjugate()).real
         quadrature = (phasors * axis.conjugate()).imag
@@ -135,7 +139,8 @@ def main():
 
     # Sweep table
     for code in codes:
-        print(f"  code {code:2d}: tone {residual[code] * 1e3:7.3f} mV ({db(residual[code]):6.1f} dB), "
+        print(f"  code {code:2d}: peak {peaks[code] * 1e3:7.3f} mV ({db(peaks[code]):6.1f} dB), "
+              f"tone {residual[code] * 1e3:7.3f} mV ({db(residual[code]):6.1f} dB), "
               f"in-phase {in_phase[code] * 1e3:+7.3f} mV, quadrature {quadrature[code] * 1e3:+7.3f} mV, "
               f"earlier {abs(early[code]) * 1e3:7.3f} mV{'' if settled[code] else ', settling'}")
 
@@ -172,15 +177,20 @@ def main():
         "sar_residual_db": db(sar_peak),
         "sar_tone_db": db(sar_phasor),
         "best_code": best,
-        "best_residual_db": db(residual[best]),
+        "best_residual_db": db(peaks[best]),
+        "tone_best_code": tone_best,
+        "tone_best_residual_db": db(residual[tone_best]),
         "line_best_code": line_best,
         "line_best_residual_db": db(offset + slope * line_best),
         "codes_settling": int(np.count_nonzero(~settled)),
-        "sweep_at_sar_db": db(residual[sar_code]),
-        "best_settling": int(not settled[best]),
+        "sweep_at_sar_db": db(peaks[sar_code]),
+        "sweep_tone_at_sar_db": db(residual[sar_code]),
+        "tone_best_settling": int(not settled[tone_best]),
         "code_error_lsb": abs(sar_code - best),
+        "tone_code_error_lsb": abs(sar_code - tone_best),
         "line_code_error_lsb": abs(sar_code - line_best),
-        "loss_db": db(sar_phasor) - db(residual[best]),
+        "loss_db": db(sar_peak) - db(peaks[best]),
+        "tone_loss_db": db(sar_phasor) - db(residual[tone_best]),
         "check_2f_db": db(harmonics[0]),
         "check_3f_db": db(harmonics[1]),
         "check_4f_db": db(harmonics[2]),

@@ -11,7 +11,7 @@ COLUMNS = [
     ("SAR code", "sar_code", "{:.0f}"),
     ("SAR residual tone (dB)", "sar_tone_db", "{:.1f}"),
     ("best code", "best_code", "{:.0f}"),
-    ("best residual (dB)", "best_residual_db", "{:.1f}"),
+    ("best residual peak (dB)", "best_residual_db", "{:.1f}"),
     ("loss (dB)", "loss_db", "{:.1f}"),
     ("mid-code tone (dB)", "precal_tone_db", "{:.1f}"),
     ("mid-code in-phase (mV)", "precal_in_phase_mv", "{:+.2f}"),

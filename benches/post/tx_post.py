@@ -68,7 +68,9 @@ def main():
     for line in notes:
         print(f"  {line}")
     for name in ("bits_ok", "bits_sent", "null_depth_db", "residual_lo_db", "residual_precal_db",
-                 "residual_peak_db", "residual_2lo_db", "swing_mvpp", "power_mw", "f_lo_ghz"):
+                 "residual_tone_db", "residual_tone_i_mv", "residual_tone_q_mv", "residual_2lo_db",
+                 "residual_2lo_i_mv", "residual_2lo_q_mv", "residual_precal_tone_db",
+                 "residual_precal_2lo_db", "swing_mvpp", "power_mw", "f_lo_ghz"):
         print(f"{name} = {figures[name]:.4g}")
 
     if args.plot:

@@ -221,20 +221,27 @@ def measure(wave, vdd, bits_expected=8):
     figures["power_mw"] = float(np.mean(power)) * 1e3
 
     # Residual LO before and after calibration
-    # The residual LO is the feed-through tone at the window's own LO frequency. The peak of the
-    # whole idle waveform and its 2f_LO tone are reported beside it, since in mismatch the quad
-    # passes a 2f_LO tone that no trim code reaches and that does not fill the null.
-    for name, (start, stop) in (("residual_precal", precal), ("residual", check)):
+    # The residual is the peak of the idle waveform at the load over the pulse's peak. Its tones
+    # at f_LO and 2f_LO, split into parts in phase and in quadrature with the LO (2f_LO against
+    # the LO's second harmonic), are diagnostics: only the f_LO tone is reached by the trim.
+    for name, (start, stop) in (("residual_precal", precal), ("residual_lo", check)):
         f_window = lo_frequency(time, wave["vlo"], start, stop)
-        tone = tone_amplitude(time, wave["vout"], f_window, start, stop)
-        second = tone_amplitude(time, wave["vout"], 2.0 * f_window, start, stop)
         peak = peak_amplitude(time, wave["vout"], start, stop)
-        figures[f"{name}_db" if name == "residual_precal" else "residual_lo_db"] = db(tone / pulse_peak)
-        if name == "residual":
-            figures["residual_peak_db"] = db(peak / pulse_peak)
-            figures["residual_2lo_db"] = db(second / pulse_peak)
-        notes.append(f"{name}: tone at f_LO {tone * 1e3:.3f} mV, at 2f_LO {second * 1e3:.3f} mV, "
-                     f"peak {peak * 1e3:.3f} mV over {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        lo = tone_phasor(time, wave["vlo"], f_window, start, stop)
+        tone = tone_phasor(time, wave["vout"], f_window, start, stop) * abs(lo) / lo
+        second = tone_phasor(time, wave["vout"], 2.0 * f_window, start, stop) * abs(lo) ** 2 / lo ** 2
+        prefix = "residual_precal" if name == "residual_precal" else "residual"
+        figures[f"{name}_db"] = db(peak / pulse_peak)
+        figures[f"{prefix}_tone_db"] = db(abs(tone) / pulse_peak)
+        figures[f"{prefix}_2lo_db"] = db(abs(second) / pulse_peak)
+        figures[f"{prefix}_tone_i_mv"] = tone.real * 1e3
+        figures[f"{prefix}_tone_q_mv"] = tone.imag * 1e3
+        figures[f"{prefix}_2lo_i_mv"] = second.real * 1e3
+        figures[f"{prefix}_2lo_q_mv"] = second.imag * 1e3
+        notes.append(f"{prefix}: peak {peak * 1e3:.3f} mV, tone at f_LO {abs(tone) * 1e3:.3f} mV "
+                     f"({tone.real * 1e3:+.3f} in phase, {tone.imag * 1e3:+.3f} in quadrature), "
+                     f"at 2f_LO {abs(second) * 1e3:.3f} mV ({second.real * 1e3:+.3f}, {second.imag * 1e3:+.3f}) "
+                     f"over {start * 1e9:.2f} to {stop * 1e9:.2f} ns, pulse peak {pulse_peak * 1e3:.1f} mV")
 
     # Null depth, worst over every pulse of the burst
     depths = []
