@@ -566,13 +566,19 @@ Generator locked to the clock, attempt 3
    the hold OTA needs more loop gain before any change to its load.
 
 Residual LO measurement
-   The residual after calibration was first taken as the peak of the whole idle waveform at the
-   load. In mismatch that waveform carries a 2f_LO tone from the quad that no trim code
-   reaches and that does not fill the null, so the figure read -35.5 to -43.6 dB in the first
-   cut's samples whatever the code. The residual is now the peak amplitude of the feed-through
-   tone at the window's own LO frequency, as the residual LO is defined. The peak of the whole
-   idle waveform (residual_peak_db) and its 2f_LO tone (residual_2lo_db) are printed beside it
-   and recorded in the README, and the harmonic floor stands on the pending list.
+   The specification defines the residual LO as its peak amplitude at the load with the
+   generator idle, relative to the pulse's peak amplitude. The tx bench therefore takes the
+   residual (residual_lo_db), the mismatch samples' residual and the mid-code figure
+   (residual_precal_db) as the largest excursion of the load voltage from its mean over the
+   idle window, over the largest excursion of the burst. An earlier tree reported the
+   feed-through tone at f_LO instead, which read 3 to 6 dB lower than the peak in mismatch and
+   at fast, because the idle waveform also carries a 2f_LO tone from the quad. That tone does
+   not fill the null and no trim code reaches it, but it is part of the residual as defined.
+   The tones at f_LO (residual_tone_db) and 2f_LO (residual_2lo_db) are printed beside the
+   residual as diagnostics, each split into its parts in phase and in quadrature with the LO at
+   the tank (residual_tone_i_mv, residual_tone_q_mv, and the same for 2f_LO against the LO's
+   second harmonic). The mismatch sweep also picks its best code by the idle peak, and prints
+   the tone's best code beside it.
 
 Calibration in mismatch
 -----------------------
