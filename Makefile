@@ -136,7 +136,7 @@ DATASHEET_PLOTS := $(PYTHON) benches/post/datasheet_plots.py
 datasheet-plots:
 	$(DATASHEET_PLOTS) tuning $(foreach c,tt slow fast,$(c)=build/datasheet/tuning_$(c)/spec/tuning_curve/$(c)/tuning_curve.txt) \
 	  --out doc/tuning_curve.png
-	$(DATASHEET_PLOTS) wake $(foreach c,tt slow fast,$(c)=$(SIGNOFF_RUN)/wake/$(c)/wake_wave.txt) --out doc/wake.png
+	$(DATASHEET_PLOTS) wake $(foreach c,tt slow fast,$(c)=$(SIGNOFF_RUN)/wake/$(c)/wake_wave_low.txt) --out doc/wake.png
 	$(DATASHEET_PLOTS) monocycle $(SIGNOFF_RUN)/pulsegen/tt/pulsegen_wave.txt --out doc/monocycle.png
 	$(DATASHEET_PLOTS) calibration tt=$(SIGNOFF_RUN)/tx/tt $(CAL_SAMPLE) --out doc/calibration.png
 	$(PYTHON) benches/post/tx_post.py --wave $(SIGNOFF_RUN)/tx/tt/tx_wave.txt --vdd 1.2 --plot doc/tx_burst_tt.png

@@ -1,111 +1,122 @@
-VCO wake from the enable edge
+VCO wake from the radio enable, in the transmitter's core at both ends of vtune
 
+.include $ROOT/spice/anp_pulsegen.spice
+.include $ROOT/spice/anp_signdet.spice
+.include $ROOT/spice/anp_tx.spice
 .include $ROOT/benches/models/tank.spice
+.include $ROOT/benches/models/output.spice
+.param vtune_v=0.1
 
-* power the VCO and its tank from their own source
-vvco vdd 0 {vdd}
-vbias vdd_bias 0 {vdd}
-vload vdd_load 0 {vdd}
+* Supplies
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
 
-* place the VCO, its tank and the shared bias with loaded outputs
-xtank ind_p ind_n vdd bench_tank
-xvco vdd 0 ind_p ind_n vtune vco_en ib_vco anp_vco
-xbias vdd_bias 0 ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
-xd1 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd2 ib_dly2 ib_dly2 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd3 ib_shp ib_shp 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd4 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd5 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd6 ib_mix ib_mix 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xd7 ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
+* Clock and data through 50 ohm, generator idle, trim at mid-code
+vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)
+rclk clk_src clk 50
+vdata data 0 0
+vgen gen_en 0 0
+vpw1 pw1 0 {vddd}
+vpw0 pw0 0 0
+vhold hold_en 0 0
+vcmpclk cmp_clk 0 0
+vhalf half 0 0
+vc4 code4 0 {vddd}
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
 
-* hold vtune at mid-range through 50 ohm
-vtune_src tune_src 0 0.6
-rtune tune_src vtune 50
+* Tuning voltage through the tx bench's filter resistance
+vtune tune_src 0 {vtune_v}
+rtune tune_src vtune 1k
 
-* step the enable through 50 ohm
+* Radio enable as the logic drives it: VCO and mixer together, 50 ps edges
+* The shared bias runs throughout, as it does after calibration, and the VCO's and the mixer's
+* own mirrors start with the enable.
 ven en_src 0 pulse(0 {vddd} 1n 50p 50p 60n 120n)
-ren en_src vco_en 50
+ren en_src radio_en 50
 
-* load with the mixer quad gates, sources held near 0.65 V
-vquad quad_s 0 {vdd-0.55}
-xq1 vdd_load ind_p quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
-xq2 vdd_load ind_p quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
-xq3 vdd_load ind_n quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
-xq4 vdd_load ind_n quad_s 0 sg13_lv_nmos w=32u l=0.13u ng=8
+* Transmitter core with its tank, output network and antenna
+xcore vdd 0 vddd clk data gen_en pw1 pw0 vtune ind_p ind_n rf_p rf_n
++ radio_en radio_en hold_en cmp_clk half code4 code3 code2 code1 code0 cmp clk_buf anp_txcore
+xtank ind_p ind_n vdd bench_tank
+xout rf_p rf_n vdd ant_p ant_n bench_output
 
-* load with the sampler switch gates
-vsamp samp 0 0.5
-rs1 samp sw1 1k
-rs2 samp sw2 1k
-rs3 samp sw3 1k
-rs4 samp sw4 1k
-xs1 sw1 ind_p sw1 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xs2 sw2 ind_p sw2 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xs3 sw3 ind_n sw3 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xs4 sw4 ind_n sw4 0 sg13_lv_nmos w=8u l=0.13u ng=4
-
-* add the wiring
-cwire_p ind_p 0 20f
-cwire_n ind_n 0 20f
-
-.save v(ind_p) v(ind_n) v(vco_en) i(vvco)
-.tran 1p 22n 0 2p
+.save v(ind_p) v(ind_n) v(radio_en) i(vvdd)
 
 .control
-run
-
-* write the envelope for the datasheet
 set wr_singlescale
 set wr_vecnames
-let vlo = v(ind_p) - v(ind_n)
-let en = v(vco_en)
-wrdata wake_wave.txt vlo en
 
-* find the enable edge at half swing
-let en_half = 0.5*v(vco_en)[length(v(vco_en))-1]
-meas tran ten when v(vco_en)=$&en_half rise=1
+* Each run's figures are kept as strings, because linearize starts a new plot
+foreach vt 0.1 1.1
+  alterparam vtune_v = $vt
+  reset
+  tran 1p 18n 0 2p
 
-* average the supply current and the period once settled
-meas tran ivco avg i(vvco) from=18n to=22n
-meas tran tz0 when v(ind_p)=v(ind_n) rise=1 td=12n
-meas tran tz40 when v(ind_p)=v(ind_n) rise=41 td=12n
-let freq_ghz = 40/(tz40 - tz0)/1g
-let idle_ma = -ivco/1m
-set t_enable = "$&ten"
-set freq_text = "$&freq_ghz"
-set idle_text = "$&idle_ma"
+  * write the envelope for the datasheet
+  let vlo = v(ind_p) - v(ind_n)
+  let en = v(radio_en)
+  if $vt = 0.1
+    wrdata wake_wave_low.txt vlo en
+  else
+    wrdata wake_wave_high.txt vlo en
+  end
 
-* find the envelope peaks on a 1 ps grid
-linearize v(ind_p) v(ind_n)
-let mag = abs(v(ind_p) - v(ind_n))
-let n = length(mag)
-let k = 20
-let c = mag[k, n-k-1]
-let peak = (c gt mag[k-1, n-k-2]) & (c ge mag[k+1, n-k]) & (c ge mag[k-5, n-k-6]) & (c ge mag[k+5, n-k+4]) & (c ge mag[k-20, n-k-21]) & (c ge mag[k+20, n-k+19])
-let tc = time[k, n-k-1]
+  * find the enable edge at half swing and the settled frequency
+  let en_half = 0.5*v(radio_en)[length(v(radio_en))-1]
+  meas tran ten when v(radio_en)=$&en_half rise=1
+  meas tran tz0 when v(ind_p)=v(ind_n) rise=1 td=12n
+  meas tran tz20 when v(ind_p)=v(ind_n) rise=21 td=12n
+  let freq_ghz = 20/(tz20 - tz0)/1g
+  set t_enable = "$&ten"
+  set freq_text = "$&freq_ghz"
 
-* take the final amplitude over the last 4 ns
-let last = peak & (tc ge 18n)
-if mean(last) = 0
-  echo "wake: no oscillation at the end of the run"
-  quit 1
+  * find the envelope peaks on a 1 ps grid
+  linearize v(ind_p) v(ind_n)
+  let mag = abs(v(ind_p) - v(ind_n))
+  let n = length(mag)
+  let k = 20
+  let c = mag[k, n-k-1]
+  let peak = (c gt mag[k-1, n-k-2]) & (c ge mag[k+1, n-k]) & (c ge mag[k-5, n-k-6]) & (c ge mag[k+5, n-k+4]) & (c ge mag[k-20, n-k-21]) & (c ge mag[k+20, n-k+19])
+  let tc = time[k, n-k-1]
+
+  * take the final amplitude over the last 4 ns
+  let last = peak & (tc ge 14n)
+  if mean(last) = 0
+    echo "wake: no oscillation at the end of the run at vtune $vt V"
+    quit 1
+  end
+  let final = mean(c*last)/mean(last)
+  if final < 0.05
+    echo "wake: no oscillation at the end of the run at vtune $vt V"
+    quit 1
+  end
+
+  * find the last peak outside 1 dB of the final amplitude
+  let out = peak & ((c gt final*1.122) | (c lt final/1.122))
+  let tout = vecmax(tc*out)
+  let settle = (tout - $t_enable)/1n
+  let amp = final/1m
+  echo "wake at vtune $vt V: settles $&settle ns after the enable, $&amp mV, $freq_text GHz"
+  if $vt = 0.1
+    echo "settle_low_ns = $&settle"
+    echo "amp_low_mv = $&amp"
+    echo "freq_low_ghz = $freq_text"
+    set settle_low = "$&settle"
+  else
+    echo "settle_high_ns = $&settle"
+    echo "amp_high_mv = $&amp"
+    echo "freq_high_ghz = $freq_text"
+    set settle_high = "$&settle"
+  end
 end
-let final = mean(c*last)/mean(last)
-if final < 0.05
-  echo "wake: no oscillation at the end of the run"
-  quit 1
-end
 
-* find the last peak outside 1 dB of the final amplitude
-let out = peak & ((c gt final*1.122) | (c lt final/1.122))
-let tout = vecmax(tc*out)
-let settle_ns = (tout - $t_enable)/1n
-let amp_mv = final/1m
-
+* judge the slower end
+let settle_at_low = $settle_low
+let settle_at_high = $settle_high
+let settle_ns = settle_at_low*(settle_at_low ge settle_at_high) + settle_at_high*(settle_at_high gt settle_at_low)
 echo "settle_ns = $&settle_ns"
-echo "amp_mv = $&amp_mv"
-echo "freq_ghz = $freq_text"
-echo "idle_ma = $idle_text"
 .endc
 .end

@@ -437,6 +437,21 @@ VCO pre-charge pulse width
    The pulse was first 84 ps with too weak a driver, then 420 ps, which drove the tail gate to
    vdd. Three inverters at L of 0.16 um and a proper driver give 205 ps at typical.
 
+Wake on the transmitter's own load
+   The wake bench first loaded the VCO with ideal sources at the quad's sources and sampler
+   gates, held vtune at 0.6 V through 50 ohm and started with every bias settled. It now runs
+   anp_txcore itself with the generator idle, the clock running, the trim at mid-code and the
+   hold disconnected, so the VCO drives the extracted mixer, the sampler and the wire loads. The
+   shared bias runs throughout, as it does after calibration, and the enable turns on the VCO's
+   and the mixer's own mirrors together, as the logic's radio enable does. vtune is set through
+   the tx bench's 1 kohm at 0.1 and 1.1 V in turn, and the row takes the slower end. At tt,
+   slow and fast the LO settled within 1 dB 0.60, 2.35 and 1.40 ns after the enable at 0.1 V
+   and 1.16, 1.95 and 0.20 ns at 1.1 V, with final amplitudes of 527, 460 and 559 mV and 817,
+   768 and 797 mV (``signoff sim signoff/anknotchpulse.toml wake --corner tt,slow,fast``,
+   extracted mixer and DAC, the rest schematic). The slow corner at the bottom of the range is
+   the worst case, because the tank's loss is highest at the largest varactor capacitance. The
+   planted fault vco_kick_unwired still fails the row, at 7.50, 7.91 and 7.55 ns.
+
 Comparator first input pair
    A 20 um/5 um pair did not resolve within 4 ns, and its internal nodes jumped about 1 V above
    vddd at each edge. A wide, short pair and faster latch devices fixed it.
