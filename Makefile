@@ -59,7 +59,8 @@ build/extracted_merged/%.spice: build/layout/%.gds build/xschem/%.spice layout/e
 	CELL=$* OUT_DIR=build/extracted_merged/$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/extract_merged.tcl < /dev/null > build/extracted_merged/$*/magic.log 2>&1 \
 	  || { tail -20 build/extracted_merged/$*/magic.log; exit 1; }
-	$(PYTHON) layout/merged_netlist.py $* build/extracted_merged/$*/$*.magic.spice build/xschem/$*.spice $@
+	$(PYTHON) layout/merged_netlist.py $* build/extracted_merged/$*/$*.magic.spice \
+	  build/extracted_merged/$*/$*_flat.ext build/xschem/$*.spice $@
 
 # Build the SAR logic for d_cosim
 cosim: $(CAL_SO)

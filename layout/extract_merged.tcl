@@ -1,8 +1,8 @@
-# Merged extraction for simulation
+# Extraction of every finger for the merged netlist
 set cell $env(CELL)
 set out $env(OUT_DIR)
 
-# Read the layout and flatten it, so that fingers of separate instances can merge
+# Read the layout and flatten it, so that fingers of separate instances can merge later
 drc off
 gds read build/layout/$cell.gds
 load $cell
@@ -11,7 +11,9 @@ flatten ${cell}_flat
 load ${cell}_flat
 select top cell
 
-# Extract capacitance only and merge parallel fingers
+# Extract capacitance only, one device per finger
+# Magic's own merge writes the first finger's junction areas for all of them, so
+# layout/merged_netlist.py merges the fingers instead.
 file mkdir $out
 cd $out
 extract do local
@@ -21,7 +23,7 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice -o $cell.magic.spice
 puts "$cell: extracted to $out/$cell.magic.spice"
 quit -noprompt
