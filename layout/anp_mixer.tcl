@@ -2,9 +2,9 @@
 source [file dirname [info script]]/common.tcl
 
 # Device sizes of xschem/anp_mixer.sch (w is one finger, nf the fingers of one placed device)
-# Each tail is four devices, the input pair two devices a side and each quad device four units
+# Each tail is four devices, each side of the input pair four devices and each quad device four units
 set tail_w 5;     set tail_l 0.26;  set tail_nf 12
-set pair_w 4;     set pair_l 0.13;  set pair_nf 8
+set pair_w 4;     set pair_l 0.13;  set pair_nf 4
 set quad_w 4;     set quad_l 0.13;  set quad_nf 2
 set deg_w 4;      set deg_l 2.6
 # name type w l nf drain gate source
@@ -57,27 +57,72 @@ proc positions {count pitch} {
     return $result
 }
 
-# Core trunks: the LO lines on the left, the quad sources and RF lines on the right
-# No LO track crosses or runs beside a quad source trunk, because LO coupled unequally into
-# x_p and x_n is commutated into a differential 2f_LO tone that no trim code cancels.
+# Widths from the kit's current limits (SG13G2 Process Specification, section 2.15): 2 mA per um
+# of Metal2 to Metal5 wider than 0.3 um, 0.6 mA for a 0.2 to 0.3 um line and 0.4 mA per via.
+# A trunk carries at most one tail with the whole DAC current on it (2.4 mA), a row track half
+# of that, and a tail row's vss track both tails' halves.
+set trunk_w 1.4
+set track_w 0.6
+set vss_track_w 1.0
+
+# Trunks outside the core, mirrored: tail_a and the LO lines on the left, tail_b, the quad
+# sources and the RF lines on the right
+# Each RF trunk has a vss shield on both sides, so rf_p and rf_n see the same neighbours and
+# neither runs beside a quad source trunk.
 set core 17.5
-foreach {net offset} {tail_a -1.0 lo_p -1.8 lo_n -2.6 tail_b 1.0 x_p 1.8 x_n 2.6 rf_p 3.4 rf_n 4.2} {
-    set trunk($net) [expr {$offset < 0 ? -$core + $offset : $core + $offset}]
+array set trunk {tail_a -18.6 lo_p -20.1 lo_n -20.9 lf_p -21.7
+                 tail_b 18.6 x_p 20.4 x_n 22.2 lf_n 23.6 rf_p 25.0 rf_n 27.8}
+array set trunk_width {tail_a 1.4 tail_b 1.4 x_p 1.4 x_n 1.4 rf_p 1.4 rf_n 1.4
+                       lo_p 0.3 lo_n 0.3 lf_p 0.3 lf_n 0.3}
+set shield_x {23.6 26.4 29.2}
+set edge_left -21.7
+set edge_right 29.5
+
+# Horizontal line from x0 to x1 with its ends flush
+proc line {x0 x1 y width {layer metal3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
 }
 
-# Run a row's track across the core to its net's trunk
-proc to_trunk {net y} {
-    global trunk core
-    track [expr {$trunk($net) < 0 ? $core : -$core}] $trunk($net) $y
-    via via3 $trunk($net) $y h
+# Via3 field over the crossing of a track and a trunk, inset for the enclosure
+proc via_field {x y width height} {
+    set dx [expr {$width / 2.0 - 0.05}]
+    set dy [expr {$height / 2.0 - 0.05}]
+    rect via3 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
-set edge_left [expr {-$core - 4.2}]
-set edge_right [expr {$core + 5.0}]
 
-# Bias buses left of the core
+# Run a row's track across the core to its net's trunk and drop it onto the trunk
+# Both quad source tracks run out to the outer one's trunk, so that each runs beside its
+# neighbours for the same length.
+proc to_trunk {net y width} {
+    global trunk trunk_width core
+    set half [expr {$trunk_width($net) / 2.0}]
+    if {$trunk($net) < 0} {
+        line [expr {$core + 0.15}] [expr {$trunk($net) - $half}] $y $width
+    } else {
+        set end [expr {$trunk($net) + $half}]
+        if {$net eq "x_p"} { set end [expr {$trunk(x_n) + $trunk_width(x_n) / 2.0}] }
+        line [expr {-$core - 0.15}] $end $y $width
+    }
+    if {$trunk_width($net) > 0.5} {
+        via_field $trunk($net) $y $trunk_width($net) $width
+    } else {
+        via via3 $trunk($net) $y h
+    }
+}
+
+proc trunk_line {net y0 y1} {
+    global trunk trunk_width
+    set half [expr {$trunk_width($net) / 2.0}]
+    rect metal4 [expr {$trunk($net) - $half}] $y0 [expr {$trunk($net) + $half}] $y1
+}
+
+# Bias buses left of the core, vss wide enough for both tails
 set bus_nets {vss ntail nref pref ib_mix mix_en mix_enb vdd}
-set position [expr {-$core - 5.0}]
-foreach net $bus_nets {
+set vss_bus_w 1.8
+set bus(vss) [expr {$edge_left - 0.55 - $vss_bus_w / 2.0}]
+set position [expr {$bus(vss) - $vss_bus_w / 2.0 - 0.45}]
+foreach net [lrange $bus_nets 1 end] {
     set bus($net) $position
     set position [expr {$position - 0.8}]
 }
@@ -87,42 +132,63 @@ set bias_x [expr {$position - 4.5}]
 set row_t 0
 set row_r [expr {$row_t - 6.6}]
 set row_t2 [expr {$row_t + 6.2}]
-set row_p [expr {$row_t2 + 6.6}]
-set row_q1 [expr {$row_p + 6.1}]
+set row_p1 [expr {$row_t2 + 6.6}]
+set row_p2 [expr {$row_p1 + 5.4}]
+set row_q1 [expr {$row_p2 + 6.1}]
 set row_q2 [expr {$row_q1 + 5.4}]
-set taps [list [expr {$row_t - 3.55}] [expr {$row_t2 + 3.55}] [expr {$row_p + 3.05}] [expr {$row_q2 + 2.95}]]
+set tail_gate_offset [expr {$tail_w / 2.0 + 0.22}]
+set gate_offset [expr {$pair_w / 2.0 + 0.22}]
+
+# Substrate ties, and grounded metal3 shields between the rows that must not see each other
+# Each shield sits 0.83 um from the gate track it guards: the tail gates of both tail rows, the
+# pair's gates on both sides and the LO gates on both sides.
+set taps [list [expr {$row_t - 3.55}] [expr {$row_t2 + $tail_gate_offset + 0.83}] \
+              [expr {$row_p2 + $gate_offset + 0.83}] [expr {$row_q2 + $gate_offset + 0.83}]]
+set shields [concat [list [expr {$row_t + $tail_gate_offset + 0.83}]] [lrange $taps 1 end]]
 
 # Draw the split tails in two rows, ABBA under BAAB, so both tails share one centroid
-set tail_track(tail_a) 1.2
-set tail_track(vss) 0
-set tail_track(tail_b) -1.2
-foreach row [list $row_t $row_t2] order {{a b b a} {b a a b}} {
+# The second row swaps the tail tracks, so the tail gate line runs beside tail_a in one row and
+# tail_b in the other.
+foreach row [list $row_t $row_t2] order {{a b b a} {b a a b}} upper {tail_a tail_b} lower {tail_b tail_a} {
+    set tail_track($upper) 1.2
+    set tail_track(vss) 0
+    set tail_track($lower) -1.2
     foreach x [positions 4 8.6] side $order {
         core_device $x $row $tail_w $tail_l $tail_nf $tail_track(tail_$side) $tail_track(vss) top
     }
-    set tail_gate [expr {$row + $tail_w / 2.0 + 0.22}]
-    to_trunk tail_a [expr {$row + $tail_track(tail_a)}]
-    to_trunk tail_b [expr {$row + $tail_track(tail_b)}]
-    track $bus(vss) $core [expr {$row + $tail_track(vss)}]
-    track $bus(ntail) $core $tail_gate
-    via via3 $bus(vss) [expr {$row + $tail_track(vss)}] h
+    set tail_gate [expr {$row + $tail_gate_offset}]
+    foreach net {tail_a tail_b} { to_trunk $net [expr {$row + $tail_track($net)}] $track_w }
+
+    # vss and ntail cross both tail trunks alike
+    set stub [expr {$trunk(tail_b) + $trunk_width(tail_b) / 2.0 + 0.3}]
+    line [expr {$bus(vss) - $vss_bus_w / 2.0}] $stub $row $vss_track_w
+    via_field $bus(vss) $row $vss_bus_w $vss_track_w
+    line [expr {$bus(ntail) - 0.15}] $stub $tail_gate 0.3
     via via3 $bus(ntail) $tail_gate h
 }
 
-# Draw the input pair, ABBA, lf_p on the top gate bars and lf_n on the bottom ones
+# Draw the input pair in two rows, ABBA over BAAB, lf_p on the top gate bars and lf_n on the
+# bottom ones, and join each side's gate lines at the core's edge
 set pair_track(x_p) 1.35
 set pair_track(tail_a) 0.45
 set pair_track(tail_b) -0.45
 set pair_track(x_n) -1.35
-foreach x [positions 4 5.0] side {p n n p} tail {a b b a} gate {top bottom bottom top} {
-    core_device $x $row_p $pair_w $pair_l $pair_nf $pair_track(x_$side) $pair_track(tail_$tail) $gate
+foreach row [list $row_p1 $row_p2] order {{p n n p} {n p p n}} {
+    foreach x [positions 4 5.0] side $order {
+        set tail [expr {$side eq "p" ? "a" : "b"}]
+        set gate [expr {$side eq "p" ? "top" : "bottom"}]
+        core_device $x $row $pair_w $pair_l $pair_nf $pair_track(x_$side) $pair_track(tail_$tail) $gate
+    }
+    foreach net {x_p tail_a tail_b x_n} { to_trunk $net [expr {$row + $pair_track($net)}] $track_w }
+    line [expr {$trunk(lf_p) - 0.15}] [expr {$core + 0.15}] [expr {$row + $gate_offset}] 0.3
+    line [expr {-$core - 0.15}] [expr {$trunk(lf_n) + 0.15}] [expr {$row - $gate_offset}] 0.3
+    via via3 $trunk(lf_p) [expr {$row + $gate_offset}] h
+    via via3 $trunk(lf_n) [expr {$row - $gate_offset}] h
 }
-set gate_offset [expr {$pair_w / 2.0 + 0.22}]
-foreach net {x_p tail_a tail_b x_n} { to_trunk $net [expr {$row_p + $pair_track($net)}] }
-track $edge_left $core [expr {$row_p + $gate_offset}]
-track -$core $edge_right [expr {$row_p - $gate_offset}]
-pin lf_p metal3 $edge_left [expr {$row_p + $gate_offset}]
-pin lf_n metal3 $edge_right [expr {$row_p - $gate_offset}]
+trunk_line lf_p [expr {$row_p1 + $gate_offset - 0.28}] [expr {$row_p2 + $gate_offset + 0.28}]
+trunk_line lf_n [expr {$row_p1 - $gate_offset - 0.28}] [expr {$row_p2 - $gate_offset + 0.28}]
+pin lf_p metal4 $trunk(lf_p) [expr {$row_p1 + $gate_offset}]
+pin lf_n metal4 $trunk(lf_n) [expr {$row_p1 - $gate_offset}]
 
 # Draw the quad in two rows of two-finger units, M3 M4 M5 M6 M6 M5 M4 M3
 # The rf and the source tracks change places in the second row, so each LO line, on the gate
@@ -139,18 +205,25 @@ foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} outer {x_
         core_device $x $row $quad_w $quad_l $quad_nf $quad_track($quad_drain($name)) \
             $quad_track($quad_source($name)) $quad_gate($name)
     }
-    foreach net {x_p rf_p x_n rf_n} { to_trunk $net [expr {$row + $quad_track($net)}] }
-    to_trunk lo_p [expr {$row + $quad_w / 2.0 + 0.22}]
-    to_trunk lo_n [expr {$row - $quad_w / 2.0 - 0.22}]
+    foreach net {x_p rf_p x_n rf_n} { to_trunk $net [expr {$row + $quad_track($net)}] $track_w }
+    to_trunk lo_p [expr {$row + $gate_offset}] 0.3
+    to_trunk lo_n [expr {$row - $gate_offset}] 0.3
 }
-foreach net {x_p lo_p lo_n x_n rf_p rf_n} {
-    set y0 [expr {$net eq "x_p" || $net eq "x_n" ? $row_p - 1.5 : $row_q1 - 2.5}]
-    rect metal4 [expr {$trunk($net) - 0.15}] $y0 [expr {$trunk($net) + 0.15}] [expr {$row_q2 + 2.5}]
-    if {$net eq "x_p" || $net eq "x_n"} {
-        net_label $net metal4 $trunk($net) [expr {$row_q2 + 2.4}]
-    } else {
-        pin $net metal4 $trunk($net) [expr {$row_q2 + 2.4}]
-    }
+
+# Run the trunks, both of a pair over the same span, and label the outputs at the top
+set top [expr {[lindex $shields end] + 0.8}]
+foreach net {x_p x_n} {
+    trunk_line $net [expr {$row_p1 - 1.35 - $track_w / 2.0}] [expr {$row_q2 + 1.35 + $track_w / 2.0}]
+    net_label $net metal4 $trunk($net) [expr {$row_q2 + 1.35}]
+}
+foreach net {rf_p rf_n lo_p lo_n} {
+    trunk_line $net [expr {$row_q1 - $gate_offset - 0.28}] [expr {$top + 0.15}]
+    pin $net metal4 $trunk($net) $top
+}
+foreach x $shield_x {
+    rect metal4 [expr {$x - 0.3}] [expr {[lindex $shields 2] - 0.15}] [expr {$x + 0.3}] \
+        [expr {[lindex $shields 3] + 0.15}]
+    foreach y [lrange $shields 2 3] { via_field $x $y 0.6 0.3 }
 }
 
 # Draw the degeneration resistor between the tail trunks
@@ -158,21 +231,31 @@ device rppd 0 $row_r w $deg_w l $deg_l bar 0
 set head [expr {$deg_l / 2.0 + 0.28}]
 foreach {y net} [list [expr {$row_r + $head}] tail_a [expr {$row_r - $head}] tail_b] {
     for {set x [expr {-$deg_w / 2.0 + 0.3}]} {$x < $deg_w / 2.0 - 0.2} {set x [expr {$x + 0.6}]} { via via2 $x $y h }
-    track [expr {-$deg_w / 2.0 + 0.3}] [expr {$deg_w / 2.0 - 0.3}] $y
-    track 0 $trunk($net) $y
-    via via3 $trunk($net) $y h
+    set half [expr {$trunk_width($net) / 2.0}]
+    line [expr {-$deg_w / 2.0 + 0.15}] [expr {$trunk($net) + ($trunk($net) < 0 ? -$half : $half)}] $y 0.3
+    line [expr {$deg_w / 2.0 - 0.15}] [expr {$trunk($net) + ($trunk($net) < 0 ? -$half : $half)}] $y 0.3
+    via_field $trunk($net) $y $trunk_width($net) 0.3
 }
 foreach net {tail_a tail_b} {
-    rect metal4 [expr {$trunk($net) - 0.15}] [expr {$row_r - $head - 0.15}] \
-        [expr {$trunk($net) + 0.15}] [expr {$row_p + 0.6}]
+    trunk_line $net [expr {$row_r - $head - 0.15}] [expr {$row_p2 + 0.45 + $track_w / 2.0}]
     pin $net metal4 $trunk($net) [expr {$row_r - $head}]
 }
 
-# Tie the core substrate between the rows
+# Tie the core substrate between the rows, and ground the shields at the vss bus
 foreach y $taps {
-    ptap $bus(vss) [expr {$y - 0.15}] $edge_right [expr {$y + 0.15}]
+    ptap [expr {$bus(vss) - 0.5}] [expr {$y - 0.15}] $edge_right [expr {$y + 0.15}]
     stack $bus(vss) $y 1 4 h
 }
+foreach y $shields {
+    line [expr {$bus(vss) - 0.5}] $edge_right $y 0.3
+    via via3 $bus(vss) $y h
+}
+foreach y [lrange $taps 1 end] { line [expr {$bus(vss) - 0.5}] $edge_right $y 0.3 metal2 }
+
+# Shield the ends of the LO trunks from the top of the lf_p line on metal4 too
+set y [lindex $shields 2]
+rect metal4 [expr {$trunk(lf_p) - 0.3}] [expr {$y - 0.15}] [expr {$trunk(lo_p) + 0.5}] [expr {$y + 0.15}]
+via_field [expr {($trunk(lf_p) + $trunk(lo_p)) / 2.0}] $y 1.2 0.3
 
 # Stack the bias devices below the core, each wired to the buses on its right
 set y [expr {$row_r - 5.0}]
@@ -234,8 +317,9 @@ stack $bus(vdd) $ntap_y 1 4 h
 
 # Run the buses and label the bias ports
 foreach net $bus_nets {
-    set top [expr {$net eq "vss" ? [lindex $taps end] : ($net eq "ntail" ? $tail_gate : $bias_top)}]
-    rect metal4 [expr {$bus($net) - 0.15}] [expr {$ntap_y - 0.15}] [expr {$bus($net) + 0.15}] [expr {$top + 0.15}]
+    set bus_top [expr {$net eq "vss" ? [lindex $taps end] : ($net eq "ntail" ? $tail_gate : $bias_top)}]
+    set half [expr {$net eq "vss" ? $vss_bus_w / 2.0 : 0.15}]
+    rect metal4 [expr {$bus($net) - $half}] [expr {$ntap_y - 0.15}] [expr {$bus($net) + $half}] [expr {$bus_top + 0.15}]
 }
 foreach net {vss vdd ib_mix mix_en} { pin $net metal4 $bus($net) $ntap_y }
 foreach net {ntail nref pref mix_enb} { net_label $net metal4 $bus($net) $ntap_y }
