@@ -67,16 +67,17 @@ set vss_track_w 1.0
 
 # Trunks outside the core, mirrored: tail_a and the LO lines on the left, tail_b, the quad
 # sources and the RF lines on the right
-# Each RF trunk has a vss shield on both sides, so rf_p and rf_n see the same neighbours and
-# neither runs beside a quad source trunk.
+# The quad source pair and each RF trunk lie between vss shields, so x_p and x_n, and rf_p and
+# rf_n, see the same neighbours, and no RF trunk runs beside a quad source trunk.
 set core 17.5
 array set trunk {tail_a -18.6 lo_p -20.1 lo_n -20.9 lf_p -21.7
-                 tail_b 18.6 x_p 20.4 x_n 22.2 lf_n 23.6 rf_p 25.0 rf_n 27.8}
+                 tail_b 18.6 x_p 21.4 x_n 23.2 rf_p 26.0 rf_n 28.8 lf_n 31.2}
 array set trunk_width {tail_a 1.4 tail_b 1.4 x_p 1.4 x_n 1.4 rf_p 1.4 rf_n 1.4
                        lo_p 0.3 lo_n 0.3 lf_p 0.3 lf_n 0.3}
-set shield_x {23.6 26.4 29.2}
+set source_shield_x {20.0 24.6}
+set rf_shield_x {27.4 30.2}
 set edge_left -21.7
-set edge_right 29.5
+set edge_right 31.5
 
 # Horizontal line from x0 to x1 with its ends flush
 proc line {x0 x1 y width {layer metal3}} {
@@ -168,11 +169,13 @@ foreach row [list $row_t $row_t2] order {{a b b a} {b a a b}} upper {tail_a tail
 }
 
 # Draw the input pair in two rows, ABBA over BAAB, lf_p on the top gate bars and lf_n on the
-# bottom ones, and join each side's gate lines at the core's edge
-set pair_track(x_p) 1.35
-set pair_track(tail_a) 0.45
-set pair_track(tail_b) -0.45
-set pair_track(x_n) -1.35
+# bottom ones, and join each side's gate lines outside the core
+# Each gate line runs beside its own tail track, and both tail tracks run out over both tail
+# trunks, so the quad source tracks between them see both tails alike.
+set pair_track(tail_a) 1.35
+set pair_track(x_p) 0.45
+set pair_track(x_n) -0.45
+set pair_track(tail_b) -1.35
 foreach row [list $row_p1 $row_p2] order {{p n n p} {n p p n}} {
     foreach x [positions 4 5.0] side $order {
         set tail [expr {$side eq "p" ? "a" : "b"}]
@@ -180,6 +183,9 @@ foreach row [list $row_p1 $row_p2] order {{p n n p} {n p p n}} {
         core_device $x $row $pair_w $pair_l $pair_nf $pair_track(x_$side) $pair_track(tail_$tail) $gate
     }
     foreach net {x_p tail_a tail_b x_n} { to_trunk $net [expr {$row + $pair_track($net)}] $track_w }
+    set span [expr {$trunk(tail_b) + $trunk_width(tail_b) / 2.0}]
+    line -$span $span [expr {$row + $pair_track(tail_a)}] $track_w
+    line -$span $span [expr {$row + $pair_track(tail_b)}] $track_w
     line [expr {$trunk(lf_p) - 0.15}] [expr {$core + 0.15}] [expr {$row + $gate_offset}] 0.3
     line [expr {-$core - 0.15}] [expr {$trunk(lf_n) + 0.15}] [expr {$row - $gate_offset}] 0.3
     via via3 $trunk(lf_p) [expr {$row + $gate_offset}] h
@@ -213,17 +219,18 @@ foreach row [list $row_q1 $row_q2] upper {rf_p rf_n} lower {rf_n rf_p} outer {x_
 # Run the trunks, both of a pair over the same span, and label the outputs at the top
 set top [expr {[lindex $shields end] + 0.8}]
 foreach net {x_p x_n} {
-    trunk_line $net [expr {$row_p1 - 1.35 - $track_w / 2.0}] [expr {$row_q2 + 1.35 + $track_w / 2.0}]
+    trunk_line $net [expr {$row_p1 - 0.45 - $track_w / 2.0}] [expr {$row_q2 + 1.35 + $track_w / 2.0}]
     net_label $net metal4 $trunk($net) [expr {$row_q2 + 1.35}]
 }
 foreach net {rf_p rf_n lo_p lo_n} {
     trunk_line $net [expr {$row_q1 - $gate_offset - 0.28}] [expr {$top + 0.15}]
     pin $net metal4 $trunk($net) $top
 }
-foreach x $shield_x {
-    rect metal4 [expr {$x - 0.3}] [expr {[lindex $shields 2] - 0.15}] [expr {$x + 0.3}] \
+foreach x [concat $source_shield_x $rf_shield_x] {
+    set first [expr {[lsearch $source_shield_x $x] >= 0 ? 1 : 2}]
+    rect metal4 [expr {$x - 0.3}] [expr {[lindex $shields $first] - 0.15}] [expr {$x + 0.3}] \
         [expr {[lindex $shields 3] + 0.15}]
-    foreach y [lrange $shields 2 3] { via_field $x $y 0.6 0.3 }
+    foreach y [lrange $shields $first 3] { via_field $x $y 0.6 0.3 }
 }
 
 # Draw the degeneration resistor between the tail trunks
@@ -236,8 +243,9 @@ foreach {y net} [list [expr {$row_r + $head}] tail_a [expr {$row_r - $head}] tai
     line [expr {$deg_w / 2.0 - 0.15}] [expr {$trunk($net) + ($trunk($net) < 0 ? -$half : $half)}] $y 0.3
     via_field $trunk($net) $y $trunk_width($net) 0.3
 }
+# Both tail trunks run past both gate lines of their side
 foreach net {tail_a tail_b} {
-    trunk_line $net [expr {$row_r - $head - 0.15}] [expr {$row_p2 + 0.45 + $track_w / 2.0}]
+    trunk_line $net [expr {$row_r - $head - 0.15}] [expr {$row_p2 + $gate_offset + 0.45}]
     pin $net metal4 $trunk($net) [expr {$row_r - $head}]
 }
 
