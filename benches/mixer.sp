@@ -1,12 +1,20 @@
 * mixer swing and LO feedthrough into the output network
 .include $ROOT/benches/models/output.spice
+.include $ROOT/build/xschem/anp_bias.spice
 
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* bias input at the shared reference's typical 20 uA, from a bench source
-iref vdd ib_mix 20u
+* shared reference, its other outputs loaded as their blocks' mirror inputs
+xbias vdd vss ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
+xload1 ib_dly1 ib_dly1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload2 ib_dly2 ib_dly2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload3 ib_shp ib_shp vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload4 ib_ota1 ib_ota1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload5 ib_ota2 ib_ota2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload6 ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=2
+xload7 ib_dac ib_dac vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * 5.3 GHz LO, 0.3 V a side around vdd, through 50 ohm
 vlop lo_p_src 0 sin({vdd} 0.3 5.3g)

@@ -297,70 +297,54 @@ place the kit's own devices and draw every wire. Every size is a variable at the
 and must follow the schematic. ``make layout`` writes the GDS, and layout/add_extblock.py adds
 the EXTBlock layer that Magic leaves off rppd, inside the resistor's own cell because Magic reads
 the resistor back only from there. ``make extracted`` writes the netlists that every bench
-simulates: Magic extracts capacitance only with its aggressive merge of parallel fingers, and
-layout/merged_netlist.py names the devices, drops the dummies and orders the ports as the
-schematic does. Both cells pass the kit's KLayout deck with no error and match in LVS
-(signoff run signoff/anp_mixer.toml and signoff/anp_trimdac.toml).
+simulates. Both cells pass the kit's KLayout deck with no error and match in LVS
+(``signoff run signoff/anp_mixer.toml`` and ``signoff run signoff/anp_trimdac.toml``, SIGNOFF
+PASS, the DAC's planted fault dac_unit_via_missing caught).
 
-Mixer
-   Each split tail is 48 fingers of 5 um, drawn as four devices of 12 fingers in two rows, ABBA
-   over BAAB, so both tails share one centroid. The input pair is four devices of 8 fingers in
-   one ABBA row. The quad is 32 two-finger units in two rows of M3 M4 M5 M6 M6 M5 M4 M3, with
-   lo_p on the upper gate bars and lo_n on the lower. In the second row the rf tracks and the
-   quad source tracks (x_p, x_n) change places, so each LO line runs beside both sources and
-   both RF lines alike. Both LO trunks run on the left of the core, and the quad source and RF
-   trunks on the right, so no LO track crosses a source or RF trunk. The first floorplan had
-   each LO trunk beside the RF trunk of its own polarity, which gave 2.36 fF from lo_p to rf_p
-   against 1.18 fF to rf_n and a static LO of 15 mV peak to peak at the antenna. The second had
-   the x_p trunk beside the LO trunks and x_p on the same side of each row as lo_p, which gave
-   7.53 fF from lo_p to x_p against 1.29 fF from lo_n to x_p (and 6.19 against 1.17 fF on x_n).
-   LO coupled unequally into the two quad sources is commutated into a differential 2f_LO tone,
-   -34.5 dB of the pulse peak at tt in the tx run, that no trim code cancels. With the present
-   floorplan the same tx run at tt (``signoff sim ... tx --corner tt --samples 0``, extracted
-   mixer and DAC) gave a 2f_LO tone of -47.8 dB and an idle peak of -40.6 dB after
-   calibration, against -34.5 and -32.4 dB before, with the f_LO tone at -45.4 dB and the
-   null at 28.2 dB.
+Extraction
+~~~~~~~~~~
 
-Trim DAC
-   The 63 unit devices and one inner dummy form an 8 by 8 array inside a ring of 36 dummies.
-   Each quarter of the array holds the same pattern mirrored about both axes, so every bit has
-   its centroid at the centre. The tail_a switches sit in one row above the tail_b switches,
-   drawn and wired alike.
+Magic extracts the flattened cell, capacitance only, with one device per finger
+(layout/extract_merged.tcl). layout/merged_netlist.py then joins the fingers that share gate,
+bulk, size and drain and source nets into one device of ng fingers, drops the dummies, whose
+terminals are all one net, and orders the ports as the schematic does. The junction areas and
+perimeters are summed finger by finger on each net, because an end finger's outer strip is
+larger than an inner finger's half strip. A resistor body is a node of its own in Magic's
+netlist with no DC path, so its capacitance is moved half to each end of the resistor named in
+Magic's .ext file, and the half that would close on that end itself is left out.
 
-Extracted capacitances of the mixer (fF, from build/extracted_merged/anp_mixer.spice):
+tests/test_extraction.py, run by ``make test``, extracts both drawn cells again without merging
+and compares the drain and source area, the perimeter and the total capacitance of every net
+with the merged netlist. It fails when any of them differs by more than 1 %. It takes about 2 s.
+Its own cases in tests/cases/merge check a merge of three unequal fingers in both orientations,
+a resistor body, and a garbled number and a missing .ext file, which must fail.
 
-.. list-table::
+.. list-table:: Junction areas of the tail nets in the merged netlists (um2)
    :header-rows: 1
 
-   * - Pair
-     - rf_p
-     - rf_n
-     - x_p
-     - x_n
-   * - lo_p
-     - 1.192
-     - 1.191
-     - 3.683
-     - 3.678
-   * - lo_n
-     - 1.184
-     - 1.184
-     - 3.676
-     - 3.675
+   * - Net
+     - Earlier merge
+     - Present merge
+     - Every finger
+   * - anp_mixer tail_a, tail_b
+     - 57.8
+     - 63.8
+     - 63.8
+   * - anp_trimdac tail_a
+     - 30.8
+     - 29.6
+     - 29.6
+   * - anp_trimdac tail_b
+     - 38.0
+     - 29.6
+     - 29.6
 
-Each LO line sees both RF lines alike within 8 aF and both quad sources within 7 aF, which
-leaves a feed-through that the tail trim cannot cancel, and a 2f_LO drive, far under the
-residual limit. The quad sources see their own polarity's RF line more than the other
-(14.7 against 9.7 to 10.7 fF), which is a small feedback from the output and carries no LO.
-The mixer bench measured the static LO line at the antenna 55.7 to 59.6 dB under the swing of
-one lobe on the second floorplan (extracted, tt, slow and fast).
+The mixer's rppd body carries 1.85 fF in Magic's netlist (1.28 fF to vss, 0.28 fF to each tail,
+1 aF to ntail), of which 1.57 fF now reaches the tails. Note that the kit's rppd model adds its
+own body capacitance to its bulk unless its postsim parameter is set, so about 1 fF of the
+body's capacitance to vss is counted twice.
 
-The extracted mixer gives about 40 mV more swing than its schematic in the mixer bench (399.9
-against 355.5 mV at tt). The schematic's devices take their junction areas from the kit's
-pre-layout estimate, which is larger than the drawn areas, and less drain capacitance brings
-the output network nearer to 5.3 GHz. This explanation has not been checked by a separate run.
-
-.. list-table:: Devices and run times
+.. list-table:: Devices
    :header-rows: 1
 
    * - Cell
@@ -376,13 +360,284 @@ the output network nearer to 5.3 GHz. This explanation has not been checked by a
      - 194
      - 43
 
+The DAC bench took 291 to 312 s of CPU time a corner on the schematic, 193 to 197 s on the
+merged netlist of the earlier merge and 657 s at tt on the netlist of every finger, and the
+three gave the same step within 0.01 %.
+
+Mixer
+~~~~~
+
+The core is drawn as rows, from the bottom: the degeneration resistor, two tail rows, two input
+pair rows and two quad rows. Each split tail is 48 fingers of 5 um, drawn as four devices of 12
+fingers in two rows, ABBA over BAAB. Each side of the input pair is four devices of 4 fingers in
+two rows, ABBA over BAAB. The quad is 32 two-finger units in two rows of M3 M4 M5 M6 M6 M5 M4 M3,
+with lo_p on the upper gate bars and lo_n on the lower. In the second quad row the rf tracks and
+the quad source tracks (x_p, x_n) change places, so each LO line runs beside both sources and
+both RF lines alike. Every track runs across the core to a vertical trunk on metal4 at one of
+its sides.
+
+The wiring is mirrored wherever one side of the pair could see a neighbour that the other does
+not.
+
+* tail_a and the LO trunks are on the left, and tail_b, the quad source trunks and the RF trunks
+  on the right. The quad source trunks lie between two vss shields, and each RF trunk between
+  two more, so x_p and x_n, and rf_p and rf_n, have the same neighbours. Both quad source
+  tracks of every row run out to the far edge of the x_n trunk.
+* Grounded shields of metal1, metal2 and metal3 (a substrate tie under two lines) lie between
+  the pair's gate lines and the quad's LO lines, and between the pair's gate lines and the tail
+  gate line. A metal3 shield lies between the two tail rows. Each sits 0.83 um from the gate
+  line it guards.
+* In the input pair rows the tail tracks lie outside the quad source tracks, so lf_p runs
+  beside tail_a and lf_n beside tail_b. Both tail tracks run over both tail trunks. lf_p is
+  joined on the left and lf_n on the right, each gate line crossing its own tail trunk twice.
+* The second tail row swaps its tail tracks, so the tail gate line ntail runs beside tail_a in
+  one row and beside tail_b in the other. The ntail and vss lines of both rows run over both
+  tail trunks.
+
+The paired coupling terms below come from the merged extraction
+(``python3 layout/pair_caps.py build/extracted_merged/anp_mixer.spice``), before the redraw
+(layout/anp_mixer.tcl of commit b82afbf, extracted with the present merge) and after it.
+
+.. list-table:: Paired coupling capacitances of the extracted mixer (fF)
+   :header-rows: 1
+
+   * - Term
+     - Before
+     - After
+   * - lo_p-rf_p, lo_p-rf_n
+     - 1.192, 1.191
+     - 1.197, 1.197
+   * - lo_n-rf_p, lo_n-rf_n
+     - 1.184, 1.184
+     - 1.188, 1.188
+   * - lo_p-lf_p, lo_p-lf_n
+     - 0.069, 0.065
+     - 0.000, 0.003
+   * - lo_n-lf_p, lo_n-lf_n
+     - 1.099, 0.110
+     - 0.006, 0.000
+   * - lo_p-tail_a, lo_p-tail_b
+     - 0.001, 0.000
+     - 0.001, 0.000
+   * - lo_n-tail_a, lo_n-tail_b
+     - 0.000, 0.002
+     - 0.007, 0.000
+   * - x_p-rf_p, x_p-rf_n
+     - 14.690, 9.658
+     - 22.132, 10.006
+   * - x_n-rf_p, x_n-rf_n
+     - 10.722, 14.745
+     - 10.086, 22.051
+   * - ntail-tail_a, ntail-tail_b
+     - 11.845, 10.149
+     - 11.092, 11.054
+   * - lf_p-ntail, lf_n-ntail
+     - 0.234, 1.308
+     - 0.012, 0.017
+
+The quad sources see their own polarity's RF line more than before, because the tracks are
+wider. That term is a small feedback from the output and carries no LO. What matters is the
+difference between the sides, which is 0.08 fF on both the direct and the crossed terms. The
+largest terms left unequal are vss to x_n against vss to x_p (7.27 against 6.80 fF), because
+x_n is the outer source track of the first quad row and the outer one of the second, next to
+the shields, and lf_n to vss against lf_p to vss (9.56 against 8.54 fF), because lf_n crosses
+the four shields on the right. Swapping the quad tracks to balance x against vss would unbalance
+LO against x, which is worse.
+
+The wider tracks and the shields add wiring capacitance: 18 fF on each RF line (61 against
+43 fF), 35 fF on each quad source (99 against 64 fF) and 26 fF on each tail. The mixer bench
+(``signoff run signoff/anp_mixer.toml``, extracted, bias from anp_bias) gives a swing of 373.1,
+371.0 and 378.5 mV at tt, slow and fast, against 406.2, 387.4 and 390.4 mV before the redraw,
+and a static LO line 63.6, 72.3 and 61.5 dB under the swing, against 60.4, 55.1 and 56.7 dB.
+
+The transmitter's tx bench on the redrawn mixer
+(``signoff sim signoff/anknotchpulse.toml tx --corner C --samples 0``, extracted mixer and DAC,
+every other block from its schematic) gave:
+
+.. list-table:: tx bench after the redraw
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bits sent correctly (of 8)
+     - 8
+     - 8
+     - 8
+   * - Null depth (dB)
+     - 28.82
+     - 23.46
+     - 26.75
+   * - Residual f_LO tone after calibration (dB)
+     - -48.52
+     - -43.36
+     - -47.79
+   * - Idle peak after calibration (dB)
+     - -48.2
+     - -43.43
+     - -46.6
+   * - 2f_LO tone (dB)
+     - -66.71
+     - -70.82
+     - -64.88
+   * - Swing (mVpp)
+     - 332.8
+     - 364.0
+     - 282.8
+   * - Power (mW)
+     - 7.94
+     - 5.632
+     - 9.721
+   * - Calibrated code
+     - 15
+     - 16
+     - 15
+
+Current density
+~~~~~~~~~~~~~~~
+
+The kit's limits are those of the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum
+Current Densities), given for 11 years at 105 C. The kit gives none at 85 C, so the 105 C
+limits are used, which is conservative there: 2 mA per um of width for Metal2 to Metal5 wider
+than 0.3 um, 0.6 mA for a line of 0.2 to 0.3 um, and 0.4 mA per Via1 to Via4 cut. A tail
+carries 1.6 mA, and the trim DAC adds up to its whole 744 uA to one tail at an end code, so
+every trunk is sized for 2.4 mA. Every side of the pair and every quad source and RF line is
+split over two rows. Where a track meets its trunk, Magic fills the crossing with three Via3
+cuts.
+
+.. list-table:: Lines that carry the tail and RF currents
+   :header-rows: 1
+
+   * - Line
+     - Current (mA)
+     - Width (um)
+     - Limit (mA)
+   * - tail_a, tail_b, x_p, x_n, rf_p, rf_n trunks (Metal4)
+     - 2.4
+     - 1.4
+     - 2.8
+   * - Tail and quad source tracks of one pair row, and quad source tracks of one quad row (Metal3)
+     - 1.2
+     - 0.6
+     - 1.2
+   * - RF tracks of one quad row (Metal3)
+     - 1.0
+     - 0.6
+     - 1.2
+   * - Tail tracks of one tail row (Metal3)
+     - 0.8
+     - 0.6
+     - 1.2
+   * - vss track of one tail row (Metal3)
+     - 1.6
+     - 1.0
+     - 2.0
+   * - vss bus (Metal4)
+     - 3.2
+     - 1.8
+     - 3.6
+   * - Track to trunk (Via3)
+     - 1.2
+     - 3 cuts
+     - 1.2
+
+A strip via carries at most 0.3 mA on average. The degeneration resistor carries the lobe
+current, about 0.9 mA at its peak and none on average, and keeps 0.3 um lines.
+
+Feed-through in quadrature
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim cancels the LO line at the load only along the direction in which one trim code moves
+it. The part of the line across that direction is reached by no code, so it must be small
+against the trim's resolution. The mixer_quadrature bench (benches/mixer_quadrature.sp, row
+mixer_quadrature of signoff/anp_mixer.toml) feeds the extracted mixer from the shared reference,
+drives the LO from a bench source and holds lf_p and lf_n at their idle level. The tails carry
+the trim DAC's mid-scale share, equal and then one LSB apart, scaled with the reference measured
+in the bench. The row takes the line with equal tails, across the change that one LSB makes,
+against half that change, and must be at least 6 dB under it.
+
+.. list-table:: Quadrature part of the LO line against half a trim LSB, extracted mixer (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - Half an LSB at the antenna after (uV)
+   * - tt
+     - -23.3
+     - -35.2
+     - 1110
+   * - slow
+     - -18.2
+     - -56.1
+     - 1144
+   * - fast
+     - -13.3
+     - -36.0
+     - 1138
+
+These come from ``signoff sim signoff/anp_mixer.toml mixer_quadrature --corner tt,slow,fast
+--samples 0`` on each extraction. With the schematic the part across is under 1 pV, as the
+schematic is exactly symmetric. With the trim DAC itself in place of the bench's tail currents,
+codes 15 and 16 give -22.6, -26.0 and -25.1 dB after the redraw, and -25.2 dB at tt with the
+schematic mixer, so the DAC's own code-dependent capacitance on the tails then dominates. That
+run was made with an earlier version of the bench and is not part of the row.
+
+Trim DAC
+~~~~~~~~
+
+The 63 unit devices and one inner dummy form an 8 by 8 array inside a ring of 36 dummies. Each
+quarter of the array holds the same pattern mirrored about both axes, so every bit has its
+centroid at the centre. The tail_a switches sit in one row above the tail_b switches, drawn and
+wired alike.
+
 The merged DAC has fewer devices than its schematic, because the units of one bit become one
 device and the dummies are dropped. One unit mismatch draw per bit then stands for the bit's
-units, with the same sigma for the bit's current. The DAC bench takes 291 to 312 s of CPU time
-a corner on the schematic, 193 to 197 s on the merged netlist and 657 s at tt on the netlist of
-every finger, and the three give the same step within 0.01 %. The merge leaves out the 1.85 fF
-on the body of the degeneration resistor, a net with no DC path, and gives the merged tail
-drains the junction area that Magic reports, about 12 % less than the finger-by-finger netlist.
+units, with the same sigma for the bit's current.
+
+Design failures of the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Merged junction areas
+   Magic's aggressive merge writes a merged device as its first finger with M=k, and the first
+   merge script scaled that finger's junction areas by k. The inner fingers' half strips are
+   smaller than an end finger's strip, so the mixer tails got 57.8 against 63.8 um2 and the
+   DAC's tails 30.8 and 38.0 against 29.6 um2, and the 1.85 fF on the rppd body was dropped.
+   The merge now starts from Magic's netlist of every finger, and tests/test_extraction.py
+   compares the two per net.
+
+RF trunk beside a quad source trunk
+   The x_n trunk ran 0.5 um from rf_p over about 10 um and rf_n had no source trunk beside it,
+   which gave rf_p-x_n 10.72 against rf_n-x_p 9.66 fF. Vss shields on both sides of each RF
+   trunk and of the source trunk pair fixed it (10.09 against 10.01 fF).
+
+LO into the pair's gate
+   The pair's lf_p gate line ran 1.36 um from the quad's lo_n gate line over the whole core with
+   only a metal1 tie between them, which gave 1.10 fF from lo_n to lf_p. A metal3 shield alone
+   left 0.075 fF through the metal2 gate pads, and a metal2 line over the same tie brought it to
+   0.006 fF.
+
+LO trunk beside the RF trunk of its own polarity
+   The first floorplan had each LO trunk beside the RF trunk of its own polarity, which gave
+   2.36 fF from lo_p to rf_p against 1.18 fF to rf_n and a static LO of 15 mV peak to peak at
+   the antenna. The LO trunks were moved to the left of the core, away from every source and RF
+   trunk.
+
+Quad source trunk beside the LO trunks
+   The second floorplan had the x_p trunk beside the LO trunks and x_p on the same side of each
+   quad row as lo_p, which gave 7.53 fF from lo_p to x_p against 1.29 fF from lo_n to x_p (and
+   6.19 against 1.17 fF on x_n). LO coupled unequally into the two quad sources is commutated
+   into a differential 2f_LO tone, -34.5 dB of the pulse peak at tt in the tx run, that no trim
+   code cancels. Swapping the rf and source tracks in the second quad row, with the source
+   trunks on the right, brought the tone to -47.8 dB in the same run (``signoff sim ... tx
+   --corner tt --samples 0``, extracted mixer and DAC).
+
+Tail rows not mirrored
+   The tail gate line ntail ran beside tail_a in both tail rows and crossed only the tail_a
+   trunk, which gave ntail-tail_a 11.85 against ntail-tail_b 10.15 fF, and lf_n ran 1.36 um from
+   ntail. Swapping the tail tracks in the second row, running ntail and vss over both trunks,
+   and the shields fixed it (11.09 against 11.05 fF, lf_n-ntail 0.017 fF).
 
 Design failures
 ---------------
