@@ -578,11 +578,12 @@ against half that change, and must be at least 6 dB under it.
      - 1138
 
 These come from ``signoff sim signoff/anp_mixer.toml mixer_quadrature --corner tt,slow,fast
---samples 0`` on each extraction. With the schematic the part across is under 1 pV, as the
-schematic is exactly symmetric. With the trim DAC itself in place of the bench's tail currents,
-codes 15 and 16 give -22.6, -26.0 and -25.1 dB after the redraw, and -25.2 dB at tt with the
-schematic mixer, so the DAC's own code-dependent capacitance on the tails then dominates. That
-run was made with an earlier version of the bench and is not part of the row.
+--samples 0`` on each extraction. With the schematic (``--schematic``) the part across is at the
+bench's floor of 1 pV, as the schematic is exactly symmetric. A variant of the bench that was
+not kept, with the extracted trim DAC at codes 15 and 16 in place of the bench's tail currents,
+gave -22.6, -26.0 and -25.1 dB after the redraw, and -25.2 dB at tt with the schematic mixer.
+The DAC's own code-dependent capacitance on the tails then dominates, so the row keeps the
+mixer apart from it.
 
 Trim DAC
 ~~~~~~~~
