@@ -72,8 +72,8 @@ set vss_track_w 1.0
 set core 17.5
 array set trunk {tail_a -18.6 lo_p -20.1 lo_n -20.9 lf_p -21.7
                  tail_b 18.6 x_p 21.4 x_n 23.2 rf_p 26.0 rf_n 28.8 lf_n 31.2}
-array set trunk_width {tail_a 1.4 tail_b 1.4 x_p 1.4 x_n 1.4 rf_p 1.4 rf_n 1.4
-                       lo_p 0.3 lo_n 0.3 lf_p 0.3 lf_n 0.3}
+foreach net {tail_a tail_b x_p x_n rf_p rf_n} { set trunk_width($net) $trunk_w }
+foreach net {lo_p lo_n lf_p lf_n} { set trunk_width($net) 0.3 }
 set source_shield_x {20.0 24.6}
 set rf_shield_x {27.4 30.2}
 set edge_left -21.7
