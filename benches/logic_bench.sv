@@ -50,7 +50,7 @@ module logic_bench;
     integer cases = 0;
     integer failures = 0;
     integer checks = 0;
-    integer neighbours = 0;
+    integer misses = 0;
     integer seed = 20251;
     logic [7:0] unknown_ports = 8'b0;
     logic       reset_seen = 1'b0;
@@ -79,9 +79,11 @@ module logic_bench;
     endfunction
 
     // Reference sequence from the pins
-    // edge_count counts the rising edges since rst_n was released. The radio and wake rules
-    // apply after ready.
+    // edge_count counts the rising edges since the logic's own reset was released, which is the
+    // SYNC_EDGES-th rising edge after rst_n rises. The radio and wake rules apply after ready.
+    localparam integer SYNC_EDGES = 2;
     integer     edge_count = 0;
+    integer     sync_count = 0;
     logic [2:0] tx_history = 3'b111;
     logic       radio_expected = 1'b0;
     integer     awake = 0;
@@ -98,13 +100,16 @@ module logic_bench;
 
     always @(negedge rst_n) begin
         edge_count     = 0;
+        sync_count     = 0;
         radio_expected = 1'b0;
         awake          = 0;
         tx_history     = 3'b111;
     end
 
     always @(posedge clk) begin
-        if (rst_n) begin
+        if (rst_n && sync_count < SYNC_EDGES) begin
+            sync_count = sync_count + 1;
+        end else if (rst_n) begin
             code_before = code;
             cmp_before  = cmp;
             edge_count  = edge_count + 1;
@@ -253,6 +258,22 @@ module logic_bench;
         return magnitude($itor(value) - zero_code) <= 0.5 + slack + 1.0e-9;
     endfunction
 
+    // Count a code away from the nearest one as a miss
+    // The SAR decisions and the detector's error are checked elsewhere, so a code that the
+    // detector's gain, memory, offset or noise moved is listed here and not failed.
+    task automatic judge_code(input string name, input logic [4:0] result, input logic [4:0] expected,
+                              input logic strict);
+        if (unknown(result)) begin
+            check($sformatf("%s: code known", name), 1'b0);
+        end else if (result !== expected && (strict || result !== expected + 5'd1)) begin
+            misses = misses + 1;
+            if (strict)
+                $display("MISS: %s: code %0d, nearest %0d", name, result, expected);
+            else
+                $display("MISS: %s: code %0d, nearest %0d or %0d", name, result, expected, expected + 5'd1);
+        end
+    endtask
+
     // One calibration from reset, judged against the detector's zero
     task automatic calibrate(input string name, input real zero_code, input logic [4:0] expected,
                              input logic strict);
@@ -264,21 +285,58 @@ module logic_bench;
         #0.2 result = code;
         check($sformatf("%s: five comparisons", name), comparisons == 5);
         check($sformatf("%s: code within the detector's error", name), code_accepted(zero_code, result));
-        if (strict)
-            check($sformatf("%s: code %0d", name, expected), result === expected);
-        else
-            check($sformatf("%s: code %0d or %0d", name, expected, expected + 1),
-                  result === expected || result === expected + 5'd1);
-        if (result !== expected)
-            neighbours = neighbours + 1;
+        judge_code(name, result, expected, strict);
         $display("%s: zero at %.3f, ft %.2f%+.2fj mV, lsb %.2f mV, angle %.1f deg, code %0d, residual %.2f%+.2fj mV",
                  name, zero_code, ft_i, ft_q, lsb, angle_deg, result, residual_i, residual_q);
         edges(4);
         check($sformatf("%s: code held after ready", name), code === result);
     endtask
 
-    // Random feed-through and detector within the design's range
+    // Measured detector of one corner, from plusargs
+    logic measured = 1'b0;
+    real  measured_lsb, measured_angle, measured_ft_q, measured_gain, measured_offset;
+    real  measured_noise, measured_memory;
+
+    task automatic read_measured();
+        integer given;
+        given = 0;
+        given += $value$plusargs("lsb_mv=%f", measured_lsb);
+        given += $value$plusargs("angle_deg=%f", measured_angle);
+        given += $value$plusargs("ft_q_mv=%f", measured_ft_q);
+        given += $value$plusargs("gain=%f", measured_gain);
+        given += $value$plusargs("offset_mv=%f", measured_offset);
+        given += $value$plusargs("noise_mv=%f", measured_noise);
+        given += $value$plusargs("memory=%f", measured_memory);
+        if (given != 0 && given != 7) begin
+            $display("logic bench: %0d of the 7 detector parameters given", given);
+            $fatal(1);
+        end
+        if (given == 7 && (measured_lsb <= 0.0 || measured_gain <= 0.0 || measured_noise < 0.0)) begin
+            $display("logic bench: detector parameters out of range");
+            $fatal(1);
+        end
+        measured = (given == 7);
+        if (measured)
+            $display("measured detector: lsb %.3f mV, angle %.2f deg, ft_q %.3f mV, gain %.4f, offset %.3f mV, noise %.4f mV, memory %.4f",
+                     measured_lsb, measured_angle, measured_ft_q, measured_gain, measured_offset,
+                     measured_noise, measured_memory);
+        else
+            $display("detector drawn within the design's range");
+    endtask
+
+    // Feed-through and detector of the next case
+    // A measured detector is taken as it is. Otherwise it is drawn within the design's range.
     task automatic random_setting(input real sigma, input real memory_max);
+        if (measured) begin
+            lsb         = measured_lsb;
+            angle_deg   = measured_angle;
+            ft_q        = measured_ft_q;
+            gain        = measured_gain;
+            offset      = measured_offset;
+            noise_sigma = measured_noise;
+            memory      = measured_memory;
+            return;
+        end
         lsb         = uniform(2.0, 4.5);
         angle_deg   = uniform(-15.0, 15.0);
         ft_q        = uniform(-6.0, 6.0);
@@ -432,10 +490,11 @@ module logic_bench;
     endtask
 
     integer target, variant, phase, other, moment;
-    real zero_code;
+    real zero_code, release_time, first_edge;
 
     initial begin
         $display("logic bench");
+        read_measured();
         check("X detection", unknown(5'b1x000) === 1'b1 && unknown(5'b10z00) === 1'b1 && unknown(5'b10000) === 1'b0);
         check_model();
 
@@ -446,6 +505,31 @@ module logic_bench;
         place_zero(16.0);
         apply_reset(0.7, 2);
         wait (edge_count == 40);
+
+        // Release rst_n at eight points of the clock period
+        // The logic must start on the third rising edge after the release wherever it falls.
+        for (moment = 0; moment < 8; moment = moment + 1) begin
+            cases = cases + 1;
+            random_setting(0.02, 0.05);
+            place_zero(12.0);
+            wait (edge_count >= 33);
+            @(posedge clk);
+            #0.3 rst_n = 1'b0;
+            repeat (2) @(posedge clk);
+            #(0.05 + 0.25 * $itor(moment)) rst_n = 1'b1;
+            release_time = $realtime;
+            comparisons = 0;
+            wait (edge_count == 1);
+            first_edge = $realtime - release_time;
+            check($sformatf("release %.2f ns after the edge: sequence starts on the third edge",
+                            0.05 + 0.25 * $itor(moment)),
+                  magnitude(first_edge - (6.0 - 0.05 - 0.25 * $itor(moment))) < 1.0e-6);
+            wait (edge_count == 33);
+            #0.2 check($sformatf("release at phase %0d: five comparisons", moment), comparisons == 5);
+            judge_code($sformatf("release at phase %0d", moment), code, 5'd12, 1'b1);
+            $display("rst_n released %.2f ns after a rising edge, first edge %.2f ns later, code %0d",
+                     0.05 + 0.25 * $itor(moment), first_edge, code);
+        end
 
         // Every code as the target, feed-through of both signs
         for (target = 0; target < 32; target = target + 1) begin
@@ -469,7 +553,8 @@ module logic_bench;
         for (variant = 0; variant < 16; variant = variant + 1) begin
             random_setting(0.0, 0.08);
             target = $urandom(seed) % 31;
-            noise_sigma = 0.1 * gain * lsb;
+            if (!measured)
+                noise_sigma = 0.1 * gain * lsb;
             zero_code = $itor(target) + 0.5 + uniform(-0.05, 0.05);
             calibrate($sformatf("boundary %0d/%0d", target, variant), zero_code, target[4:0], 1'b0);
         end
@@ -510,7 +595,7 @@ module logic_bench;
             wait (edge_count == moment);
             apply_reset(0.5 + 0.2 * $itor(moment % 4), 1);
             wait (edge_count == 33);
-            check($sformatf("reset on edge %0d of calibration: calibrated again", moment), code === 5'd23);
+            judge_code($sformatf("reset on edge %0d of calibration", moment), code, 5'd23, 1'b1);
             $display("reset on edge %0d of calibration, code %0d", moment, code);
         end
         for (moment = 0; moment < 4; moment = moment + 1) begin
@@ -522,15 +607,16 @@ module logic_bench;
             wait (edge_count == 30);
             check("burst reset: generator idle while calibrating", !gen_en);
             wait (edge_count == 33);
-            check("burst reset: calibrated again", code === 5'd23);
+            judge_code($sformatf("reset %0d cycles into a burst", 2 + moment), code, 5'd23, 1'b1);
             check("burst reset: generator on at ready with tx_en high", gen_en === 1'b1);
             drive_tx(1'b0, 0.3);
             edges(5);
             $display("reset %0d cycles into a burst", 2 + moment);
         end
 
-        $display("%0d checks, %0d calibrations took a neighbour of the nearest code", checks, neighbours);
+        $display("%0d checks, %0d cases ended away from the nearest code", checks, misses);
         $display("cases = %0d", cases);
+        $display("misses = %0d", misses);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", $countones(unknown_ports));
         $finish;

@@ -40,6 +40,21 @@ module anp_cal (
     logic       done;
     logic       generate_ok;
 
+    // Reset synchroniser
+    // rst_n clears every flop at once and is released on the second rising clk edge after it
+    // rises, so no flop of the sequence sees its reset end near a clock edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // Divide clk by 4 for the SAR period
     assign phase_next = phase + 2'd1;
 
@@ -96,8 +111,8 @@ module anp_cal (
     end
 
     // Update the state and the output registers
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase       <= 2'd0;
             state       <= SETTLE;
             bit_index   <= 3'd4;
