@@ -66,6 +66,7 @@ foreach corner {slow fast} {
     set handle [open $dir/sta_$corner.tcl w]
     puts $handle "read_db $results/6_final.odb
 read_liberty $platform/lib/[dict get $libraries $corner]
+set sta_recovery_removal_checks_enabled 1
 read_sdc $root/flow/anp_cal/anp_cal.sdc
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
