@@ -370,6 +370,22 @@ set parameters [run_post parameters --dir $dir --vtune $vtune --target $target_h
     --temp $env(SIGNOFF_TEMP) {*}$noise_args --out model_params.json --sv model_params.txt]
 puts $parameters
 
+# Logic bench cases on this corner's measured detector
+# A case that ends off the nearest code is printed as a miss and counted in logic_misses.
+source $root/benches/logic_sim.tcl
+file mkdir $dir/logic
+set detector_args [list +lsb_mv=[figure $parameters lsb_mv] +angle_deg=[figure $parameters detector_angle_deg] \
+    +ft_q_mv=[figure $parameters ft_q_mv] +gain=[figure $parameters detector_gain] \
+    +offset_mv=[figure $parameters detector_offset_mv] +noise_mv=[figure $parameters detector_noise_mv] \
+    +memory=[expr {[figure $parameters hold_memory_pct] / 100.0}]]
+if {[catch {run_logic_bench $root $dir/logic model $root/rtl/anp_cal.sv $detector_args} logic]} {
+    puts stderr "model: logic bench: $logic"
+    exit 1
+}
+foreach name {cases failures reset_unknowns misses} {
+    puts "logic_$name = [dict get $logic $name]"
+}
+
 # Model: its own calibration with anp_cal, then the check run's pattern at that code
 # Verilator builds the model, because Icarus takes minutes over the long train.
 set model_dir $dir/sv
@@ -438,27 +454,161 @@ wrdata check_wave.txt vout vlo vprim lf clk gen_en data
 .end"
 run_ngspice $dir check.sp
 
-# Long pseudo-random train and the calibration record on the model
+# Long bit-balanced train after 100 ns of idle, and the calibration record on the model
 run_model +mode=train +code=$code +wave=$dir/model_train.txt
 
-# Calibration record: feed-through and comparator offset drawn with the mismatch runs' spreads
-# The offset sigma is the offset bench's 0.757 mV (sign-off run at tt). The in-phase zeros of the
-# ten mismatch samples at tt (make mismatch-sweep, design notes) give the feed-through's spread in
-# LSB, and their quadrature at mid-code, at most 0.19 mV against an LSB of 2.2 to 2.6 mV at the
-# load, is drawn with 0.05 LSB.
-set zeros {16.86 16.03 14.74 15.22 15.57 16.27 15.29 16.06 13.65 13.67}
-set mean [expr "([join $zeros +]) / double([llength $zeros])"]
-set sum 0.0
-foreach zero $zeros {
-    set sum [expr {$sum + ($zero - $mean) ** 2}]
+# Mismatch samples at this corner for the calibration record's spreads
+# Each sample is its own ngspice run on the kit's mismatch section of this corner's MOS models with
+# a fixed seed, since a run keeps its draw across reset. The mixer and DAC see the LO from 50 ohm
+# sources at the VCO's amplitude, which leaves out the VCO's wake, and give the in-phase zero and
+# the quadrature in LSB. The detector alone gives the comparator's offset at the hold from a ramp
+# of 0.47 mV a comparison.
+set mismatch_samples 8
+set handle [open $env(SIGNOFF_HEADER)]
+set header_text [read $handle]
+close $handle
+if {![regexp -nocase -line {^\.lib\s+(\S+cornerMOSlv\.lib)\s+(mos_\w+)\s*$} $header_text -> lv_library mos_section]} {
+    puts stderr "model: no cornerMOSlv.lib section in $env(SIGNOFF_HEADER)"
+    exit 1
 }
-set zero_sigma [expr {sqrt($sum / ([llength $zeros] - 1))}]
-run_model +mode=record +draws=1000 +record=$dir/record.txt +offset_sigma_mv=0.757 \
-    +zero_sigma_lsb=[format %.4f $zero_sigma] +quad_sigma_lsb=0.05
+set handle [open $lv_library]
+set library_text [read $handle]
+close $handle
+if {![regexp -nocase -line "^\\.LIB\\s+${mos_section}_mismatch\\s*\$" $library_text]} {
+    puts stderr "model: $lv_library has no ${mos_section}_mismatch section"
+    exit 1
+}
+set mismatch_header [regsub -line {(cornerMOSlv\.lib\s+mos_\w+?)\s*$} $header_text {\1_mismatch}]
+puts "model: mismatch samples on ${mos_section}_mismatch, seeds 101 to [expr {100 + $mismatch_samples}]"
+
+set mismatch_waves {}
+set mismatch_offsets {}
+for {set sample 1} {$sample <= $mismatch_samples} {incr sample} {
+    set seed [expr {100 + $sample}]
+    if {[regexp {seed=\d+} $mismatch_header]} {
+        set sample_header [regsub -all {seed=\d+} $mismatch_header seed=$seed]
+    } else {
+        set sample_header "$mismatch_header\n.option seed=$seed"
+    }
+    write_file $dir/mismatch_header_$sample.spice $sample_header
+    set sample_lines [string map [list $env(SIGNOFF_HEADER) $dir/mismatch_header_$sample.spice] $header_lines]
+
+    # Feed-through at code 16 from 0 to 3.4 ns, then code 20
+    write_file $dir/mismatch_mixer_$sample.sp "model mismatch sample $sample: mixer and DAC
+$sample_lines
+.param lf_cm=$lf_cm lf_idle=$lf_idle lo_side=[expr {$lo_amplitude / 2.0}]
+xbias vdd 0 ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
+xd1 ib_dly1 ib_dly1 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xd2 ib_dly2 ib_dly2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xd3 ib_shp ib_shp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xd4 ib_ota1 ib_ota1 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xd5 ib_ota2 ib_ota2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xd6 ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
+vlop lop_src 0 sin({vdd} {lo_side} $target_hz)
+vlon lon_src 0 sin({vdd} {-lo_side} $target_hz)
+rlop lop_src ind_p 50
+rlon lon_src ind_n 50
+xmix vdd 0 lf_p lf_n ind_p ind_n rf_p rf_n tail_a tail_b ib_mix mix_en anp_mixer
+xdac vdd 0 vddd code4 code3 code2 code1 code0 half tail_a tail_b ib_dac anp_trimdac
+xsd vdd 0 vddd rf_n rf_p ind_p ind_n hold_en cmp_clk cmp anp_signdet
+xout rf_p rf_n vdd ant_p ant_n bench_output
+xwlfp lf_p 0 cparasitic c=25f
+xwlfn lf_n 0 cparasitic c=25f
+xwrfp rf_p 0 cparasitic c=30f
+xwrfn rf_n 0 cparasitic c=30f
+vhold hold_en 0 0
+vcmpclk cmp_clk 0 0
+vhalf half 0 0
+vmixen mix_en 0 {vddd}
+vlfp lfp_src 0 {lf_cm + lf_idle/2}
+vlfn lfn_src 0 {lf_cm - lf_idle/2}
+rlfp lfp_src lf_p 50
+rlfn lfn_src lf_n 50
+vc4 code4 0 {vddd}
+vc3 code3 0 0
+vc2 code2 0 pwl(0 0 3.4n 0 3.45n {vddd})
+vc1 code1 0 0
+vc0 code0 0 0
+.save v(ind_p) v(ind_n) v(rf_p) v(rf_n)
+.tran 2p 7n 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vlo = v(ind_p) - v(ind_n)
+let vprim = v(rf_p) - v(rf_n)
+wrdata mismatch_mixer_$sample.txt vlo vprim
+.endc
+.end"
+    run_ngspice $dir mismatch_mixer_$sample.sp
+    lappend mismatch_waves $dir/mismatch_mixer_$sample.txt
+
+    # Comparator offset: a ramp at the sampling nodes with the LO frozen and the hold connected
+    write_file $dir/mismatch_offset_$sample.sp "model mismatch sample $sample: comparator offset
+$sample_lines
+.param ramp_start=-4.0m ramp_stop=4.5m
+vlo_p lo_p_src 0 {vdd+0.3}
+rlo_p lo_p_src lo_p 50
+vlo_n lo_n_src 0 {vdd-0.3}
+rlo_n lo_n_src lo_n 50
+vrf_p rf_p_src 0 {vdd}
+rrf_p rf_p_src rf_p 50
+vrf_n rf_n_src 0 {vdd}
+rrf_n rf_n_src rf_n 50
+vhold hold_src 0 pwl(0 0 1n 0 1.05n {vddd})
+rhold hold_src hold_en 50
+vclk clk_src 0 pulse(0 {vddd} 9.95n 50p 50p 3.95n 8n)
+rclk clk_src cmp_clk 50
+vin_p in_p_src 0 pwl(0 {0.6+ramp_start/2} 9.975n {0.6+ramp_start/2} 153.975n {0.6+ramp_stop/2})
+rin_p in_p_src xsd.xsampler.s_p 50
+vin_n in_n_src 0 pwl(0 {0.6-ramp_start/2} 9.975n {0.6-ramp_start/2} 153.975n {0.6-ramp_stop/2})
+rin_n in_n_src xsd.xsampler.s_n 50
+xsd vdd 0 vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp anp_signdet
+xload_p cmp_load cmp vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xload_n cmp_load cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+.save v(cmp) v(xsd.hold_p) v(xsd.hold_n)
+.control
+tran 5p 159n
+let vdiff = v(xsd.hold_p) - v(xsd.hold_n)
+let found = 0
+let dec_last = -1
+let vin_last = 0
+let k = 0
+while k < 19
+  let t_in = 9.975n + k*8n
+  let t_out = t_in + 3.5n
+  meas tran vin_k find vdiff at=\$&t_in
+  meas tran out_k find v(cmp) at=\$&t_out
+  let dec = out_k gt 0.6
+  if found = 0 & dec_last = 0 & dec = 1
+    let flip_mv = 1e3*(vin_last + vin_k)/2
+    let found = 1
+  end
+  let dec_last = dec
+  let vin_last = vin_k
+  let k = k + 1
+end
+if found = 0
+  echo \"error: no decision flip, offset not measured\"
+  quit 1
+end
+echo \"sample_offset_mv = \$&flip_mv\"
+.endc
+.end"
+    set offset_log [run_ngspice $dir mismatch_offset_$sample.sp]
+    lappend mismatch_offsets [figure $offset_log sample_offset_mv]
+}
+set spreads [run_post spreads --offsets=[join $mismatch_offsets ,] {*}$mismatch_waves]
+puts $spreads
+
+# Calibration record: feed-through and comparator offset drawn with this corner's spreads
+run_model +mode=record +draws=1000 +record=$dir/record.txt \
+    +offset_sigma_mv=[figure $spreads offset_sigma_mv] +zero_sigma_lsb=[figure $spreads zero_sigma_lsb] \
+    +quad_sigma_lsb=[figure $spreads quad_sigma_lsb]
 
 # Compare and report
 set result [run_post compare --dir $dir --vdd $env(SIGNOFF_VDD) --code $code]
 puts $result
-puts [run_post train --wave $dir/model_train.txt --plot $dir/model_psd.png]
+puts [run_post train --wave $dir/model_train.txt --plot $dir/model_lo_tone.png --corner $env(SIGNOFF_CORNER)]
 puts [run_post record --record $dir/record.txt --params $dir/model_params.json]
 puts "model: whole bench took [expr {([clock milliseconds] - $start_time) / 1000.0}] s"

@@ -50,8 +50,10 @@ module anp_tx_model_tb;
         .vtune(vtune), .lf(lf), .vlo(vlo), .vprim(vprim), .vout(vout)
     );
 
-    integer handle, draw, step_count, bit_count, lfsr, seed_value;
+    integer handle, draw, step_count, bit_count, lfsr, seed_value, ones, window_start;
     real    step_ps, stop_ps;
+    real    idle_ps = 100000.0;
+    integer sequence_bits [0:12287];
 
     // Clock of the benches: rising at 1.025 ns + 2k ns
     initial begin
@@ -129,9 +131,6 @@ module anp_tx_model_tb;
         end
         void'($value$plusargs("code=%d", forced_code));
         void'($value$plusargs("draws=%d", draws));
-        void'($value$plusargs("offset_sigma_mv=%f", offset_sigma_mv));
-        void'($value$plusargs("zero_sigma_lsb=%f", zero_sigma_lsb));
-        void'($value$plusargs("quad_sigma_lsb=%f", quad_sigma_lsb));
         load_detector(params);
         vtune = vtune_v;
         code = forced_code;
@@ -151,6 +150,18 @@ module anp_tx_model_tb;
         else if (mode == "record") begin
             if (!$value$plusargs("record=%s", record_path)) begin
                 $display("anp_tx_model_tb: give +record");
+                $fatal(1);
+            end
+
+            // Spreads from the corner's mismatch runs, never a default
+            if (!$value$plusargs("offset_sigma_mv=%f", offset_sigma_mv)
+                    || !$value$plusargs("zero_sigma_lsb=%f", zero_sigma_lsb)
+                    || !$value$plusargs("quad_sigma_lsb=%f", quad_sigma_lsb)) begin
+                $display("anp_tx_model_tb: give +offset_sigma_mv, +zero_sigma_lsb and +quad_sigma_lsb");
+                $fatal(1);
+            end
+            if (offset_sigma_mv <= 0.0 || zero_sigma_lsb <= 0.0 || quad_sigma_lsb <= 0.0) begin
+                $display("anp_tx_model_tb: a spread of zero or less");
                 $fatal(1);
             end
             handle = $fopen(record_path, "w");
@@ -186,32 +197,56 @@ module anp_tx_model_tb;
             $fclose(handle);
         end
 
-        // Pseudo-random train: PRBS-15 from a fixed seed, one bit a clock
+        // Pseudo-random train after an idle stretch: a bit-balanced window of PRBS-15, one bit a clock
+        // The window starts where it holds as many ones as zeros, so the bits' own tone at f_LO
+        // cancels and what is left is the idle residual and the bit-independent part.
         else if (mode == "train") begin
-            open_wave("time vout vlo");
+            open_wave("time vout vlo clk gen_en data");
             bit_count = 1024;
             void'($value$plusargs("bits=%d", bit_count));
-            mix_en = 1'b1;
+            void'($value$plusargs("idle_ps=%f", idle_ps));
+            if (bit_count % 2 != 0 || bit_count > 8192) begin
+                $display("anp_tx_model_tb: +bits must be even and at most 8192");
+                $fatal(1);
+            end
             lfsr = 15'h2b5d;
+            for (draw = 0; draw < bit_count + 4096; draw = draw + 1) begin
+                sequence_bits[draw] = lfsr[14] ^ lfsr[13];
+                lfsr = {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            end
+            ones = 0;
+            for (draw = 0; draw < bit_count; draw = draw + 1)
+                ones = ones + sequence_bits[draw];
+            window_start = 0;
+            while (2 * ones != bit_count) begin
+                ones = ones + sequence_bits[window_start + bit_count] - sequence_bits[window_start];
+                window_start = window_start + 1;
+                if (window_start == 4096) begin
+                    $display("anp_tx_model_tb: no bit-balanced window of %0d bits", bit_count);
+                    $fatal(1);
+                end
+            end
+            $display("model_train_window_start = %0d", window_start);
+            mix_en = 1'b1;
             fork
                 begin #525; vco_en = 1'b1; end
                 begin
-                    #4325;
+                    #(4325.0 + idle_ps);
                     gen_en = 1'b1;
-                    repeat (bit_count) begin
-                        data = lfsr[14] ^ lfsr[13];
-                        lfsr = {lfsr[13:0], data};
+                    for (draw = 0; draw < bit_count; draw = draw + 1) begin
+                        data = sequence_bits[window_start + draw];
                         #2000;
                     end
                     gen_en = 1'b0;
                 end
                 begin
-                    stop_ps = 8000.0 + 2000.0 * bit_count;
+                    stop_ps = 8000.0 + idle_ps + 2000.0 * bit_count;
                     step_count = 0;
                     #6000;
                     while ($realtime < stop_ps) begin
                         if (step_count % 2 == 0)
-                            $fwrite(handle, "%.7e %.6e %.6e\n", $realtime * 1.0e-12, vout, vlo);
+                            $fwrite(handle, "%.7e %.6e %.6e %0d %0d %0d\n", $realtime * 1.0e-12, vout, vlo,
+                                    clk, gen_en, data);
                         step_count = step_count + 1;
                         #(step_ps);
                     end

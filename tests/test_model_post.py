@@ -220,18 +220,138 @@ def test_compare_without_the_transistor_run(tmp_path):
 
 # Long train
 
-def test_lo_line_against_a_known_tone():
-    time = np.arange(0, 4e-6, 4e-12)
-    vout = np.cos(2 * math.pi * 5.0e9 * time) + 0.1 * np.cos(2 * math.pi * F_LO * time)
-    _, _, line = model_post.lo_line(time, vout, F_LO)
-    print(f"line {line:.2f} dB")
-    assert line == pytest.approx(-20.0, abs=0.2)
+def train_wave(bits, idle=0.1e-6, residual=2e-3, residual_deg=60.0, common=1e-3, pulse=0.2):
+    """Idle residual tone, then one pulse a bit with a bit-independent tone from the first launch."""
+    step = 2e-12
+    start_gen = 4.325e-9 + idle
+    time = np.arange(6e-9, start_gen + 2e-9 * len(bits) + 2e-9, step)
+    vlo = np.cos(2 * math.pi * F_LO * time)
+    clk = ((time - 1.025e-9) % 2e-9 < 1e-9).astype(float)
+    gen_en = ((time >= start_gen) & (time < start_gen + 2e-9 * len(bits))).astype(float)
+    index = np.clip(((time - start_gen) // 2e-9).astype(int), 0, len(bits) - 1)
+    data = np.where(gen_en > 0, np.array(bits)[index], 0).astype(float)
+    vout = residual * np.cos(2 * math.pi * F_LO * time + math.radians(residual_deg))
+    first_launch = start_gen + 1.7e-9
+    vout = vout + np.where(time >= first_launch - 0.5e-9, common, 0.0) * np.cos(2 * math.pi * F_LO * time)
+    for number, bit in enumerate(bits):
+        centre = first_launch + 2e-9 * number + 0.4e-9
+        envelope = np.exp(-0.5 * ((time - centre) / 0.12e-9) ** 2)
+        vout = vout + (1 if bit else -1) * pulse * envelope * np.cos(2 * math.pi * F_LO * time)
+    return {"time": time, "vout": vout, "vlo": vlo, "clk": clk, "gen_en": gen_en, "data": data}
 
 
-def test_lo_line_too_short():
-    time = np.arange(0, 0.2e-6, 4e-12)
+def balanced_bits(count=64):
+    generator = np.random.default_rng(3)
+    bits = [1] * (count // 2) + [0] * (count // 2)
+    generator.shuffle(bits)
+    return bits
+
+
+def test_train_tone_split_into_idle_and_common_part():
+    wave = train_wave(balanced_bits())
+    tones = model_post.train_tones(wave)
+    figures = model_post.train_figures(tones)
+    total = abs(2e-3 * np.exp(1j * math.radians(60.0)) + 1e-3)
+    peak = tones["peak"]
+    print(figures)
+    assert tones["pulses"] == 64 and tones["ones"] == 32
+    assert figures["lo_line_idle_db"] == pytest.approx(20 * math.log10(2e-3 / peak), abs=0.05)
+    assert figures["lo_line_common_db"] == pytest.approx(20 * math.log10(1e-3 / peak), abs=0.1)
+    assert figures["lo_line_db"] == pytest.approx(20 * math.log10(total / peak), abs=0.1)
+
+
+def test_train_tone_follows_the_residual_phase():
+    # The same parts opposed give a smaller tone than in phase
+    opposed = model_post.train_figures(model_post.train_tones(train_wave(balanced_bits(), residual_deg=180.0)))
+    aligned = model_post.train_figures(model_post.train_tones(train_wave(balanced_bits(), residual_deg=0.0)))
+    print(opposed["lo_line_db"], aligned["lo_line_db"])
+    assert aligned["lo_line_db"] - opposed["lo_line_db"] == pytest.approx(20 * math.log10(3.0), abs=0.1)
+
+
+def test_train_zoom_passes_through_the_tone():
+    tones = model_post.train_tones(train_wave(balanced_bits()))
+    frequency, amplitude = model_post.zoom_spectrum(tones["grid"], tones["values"], tones["f_lo"])
+    centre = int(np.argmin(np.abs(frequency - tones["f_lo"])))
+    assert frequency[centre] == pytest.approx(tones["f_lo"], abs=1.0)
+    assert amplitude[centre] == pytest.approx(abs(tones["train"]), rel=1e-6)
+
+
+def test_train_unbalanced():
+    bits = balanced_bits()
+    bits[bits.index(0)] = 1
     with pytest.raises(MeasureError):
-        model_post.lo_line(time, np.cos(2 * math.pi * F_LO * time), F_LO)
+        model_post.train_tones(train_wave(bits))
+
+
+def test_train_without_idle_stretch():
+    with pytest.raises(MeasureError):
+        model_post.train_tones(train_wave(balanced_bits(), idle=5e-9))
+
+
+def test_train_garbled(tmp_path):
+    path = tmp_path / "model_train.txt"
+    path.write_text("time vout vlo clk gen_en data\n1e-9 0.1 x 0 0 0\n")
+    args = type("Args", (), {"wave": str(path), "plot": None, "corner": "tt"})
+    with pytest.raises((MeasureError, ValueError)):
+        model_post.train(args)
+
+
+# Mismatch samples
+
+def spread_wave(path, feed, step):
+    """LO and primary of one mixer sample: feed-through at code 16 until 3.4 ns, then four steps more."""
+    time = np.arange(0, 7e-9, STEP)
+    vlo = np.cos(2 * math.pi * F_LO * time)
+    phasor = np.where(time < 3.4e-9, feed, feed + 4 * step)
+    vprim = np.real(phasor * np.exp(2j * math.pi * F_LO * time))
+    write_wave(path, {"time": time, "vlo": vlo, "vprim": vprim})
+
+
+def test_sample_zero_on_the_trim_axis(tmp_path):
+    # Trim axis at 30 degrees, feed-through 2.5 LSB against it and 0.5 LSB across it
+    step = 4e-3 * np.exp(1j * math.radians(30.0))
+    spread_wave(tmp_path / "wave.txt", (-2.5 + 0.5j) * step, step)
+    zero, quadrature, lsb = model_post.sample_zero(str(tmp_path / "wave.txt"))
+    print(zero, quadrature, lsb)
+    assert zero == pytest.approx(18.5, abs=0.01)
+    assert quadrature == pytest.approx(0.5, abs=0.01)
+    assert lsb == pytest.approx(4.0, rel=1e-3)
+
+
+def test_sample_zero_sign_of_the_feed_through(tmp_path):
+    step = 4e-3 + 0j
+    spread_wave(tmp_path / "wave.txt", 2.5 * step, step)
+    zero, _, _ = model_post.sample_zero(str(tmp_path / "wave.txt"))
+    assert zero == pytest.approx(13.5, abs=0.01)
+
+
+def test_spreads_are_sample_deviations():
+    figures = model_post.spread_figures([15.0, 16.0, 17.0, 16.0], [0.1, -0.1, 0.1, -0.1], [0.5, -0.5, 1.5, -1.5])
+    print(figures)
+    assert figures["zero_sigma_lsb"] == pytest.approx(math.sqrt(2.0 / 3.0))
+    assert figures["quad_sigma_lsb"] == pytest.approx(math.sqrt(0.04 / 3.0))
+    assert figures["offset_sigma_mv"] == pytest.approx(math.sqrt(5.0 / 3.0))
+    assert figures["zero_mean_code"] == pytest.approx(16.0)
+
+
+def test_spreads_need_their_samples():
+    with pytest.raises(MeasureError):
+        model_post.spread_figures([15.0, 16.0, 17.0, 16.0], [0.0] * 4, [0.5, -0.5])
+    with pytest.raises(MeasureError):
+        model_post.spread_figures([15.0, 16.0], [0.0] * 2, [0.5, -0.5, 0.1, 0.2])
+    with pytest.raises(MeasureError):
+        model_post.spread_figures([15.0, 16.0, float("nan"), 16.0], [0.0] * 4, [0.5, -0.5, 0.1, 0.2])
+
+
+def test_spreads_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vlo vprim\n0 1 x\n")
+    args = type("Args", (), {"waves": [str(path)] * 4, "offsets": "0.1,0.2,0.3,0.4"})
+    with pytest.raises((MeasureError, ValueError)):
+        model_post.spreads(args)
+    args = type("Args", (), {"waves": [], "offsets": "0.1,zero"})
+    with pytest.raises(MeasureError):
+        model_post.spreads(args)
 
 
 # Calibration record

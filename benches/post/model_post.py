@@ -385,46 +385,154 @@ def compare(args):
 
 # Long train
 
-def lo_line(time, vout, f_lo, resolution=2e6):
-    """PSD of the train (Welch, Hann) and its level at f_LO relative to its peak, in dB."""
-    from scipy.signal import welch
-    step = float(np.median(np.diff(time)))
-    if np.max(np.abs(np.diff(time) - step)) > 1e-3 * step:
-        raise MeasureError("the train is not sampled on a uniform grid")
-    segment = int(round(1.0 / (resolution * step)))
-    if time.size < 2 * segment:
-        raise MeasureError(f"the train holds {time.size} samples, fewer than two segments of {segment}")
-    frequency, psd = welch(vout, fs=1.0 / step, window="hann", nperseg=segment, noverlap=segment // 2,
-                           detrend=False, scaling="density")
-    band = np.abs(frequency - f_lo) <= resolution
-    if not np.any(band):
-        raise MeasureError("the PSD has no bin near f_LO")
-    return frequency, psd, 10.0 * math.log10(np.max(psd[band]) / np.max(psd))
+TRAIN_OFFSET = 0.5e-9
+IDLE_MARGIN = 1e-9
+ZOOM_SPAN = 20e6
+ZOOM_POINTS = 401
+
+
+def zoom_spectrum(grid, values, centre, span=ZOOM_SPAN, points=ZOOM_POINTS):
+    """Tone amplitude of a uniformly sampled window at centre - span to centre + span."""
+    from scipy.signal import czt
+    step = grid[1] - grid[0]
+    frequency = centre + np.linspace(-span, span, points)
+    start = np.exp(2j * math.pi * frequency[0] * step)
+    ratio = np.exp(-2j * math.pi * (frequency[1] - frequency[0]) * step)
+    spectrum = czt(values, m=points, w=ratio, a=start)
+    return frequency, 2.0 * np.abs(spectrum) / values.size
+
+
+def train_tones(wave, threshold=0.5):
+    """Tone at f_LO of the idle stretch and of the bit-balanced train, as phasors on the LO's phase."""
+    time = wave["time"]
+    sent = txmeasure.launches(wave, threshold)
+    if len(sent) < 2:
+        raise MeasureError(f"the train launched {len(sent)} pulses")
+    bits = [bit for _, _, bit in sent]
+    ones = sum(bits)
+    if 2 * ones != len(bits):
+        raise MeasureError(f"the train is not bit-balanced: {ones} ones in {len(bits)} pulses")
+    idle_start, idle_stop = time[0] + IDLE_MARGIN, sent[0][0] - IDLE_MARGIN
+    if idle_stop - idle_start < 20e-9:
+        raise MeasureError(f"the train has {(idle_stop - idle_start) * 1e9:.1f} ns of idle stretch, fewer than 20")
+    period = (sent[-1][0] - sent[0][0]) / (len(sent) - 1)
+    train_start = sent[0][0] + TRAIN_OFFSET
+    train_stop = train_start + len(sent) * period
+    if train_stop > time[-1]:
+        raise MeasureError("the waveform ends before the train's last period")
+    f_lo = txmeasure.lo_frequency(time, wave["vlo"], idle_start, train_stop)
+    idle, _ = phasor_to_lo(wave, "vout", idle_start, idle_stop, f_lo)
+    train, _ = phasor_to_lo(wave, "vout", train_start, train_stop, f_lo)
+    inside = (time >= train_start) & (time <= train_stop)
+    peak = float(np.max(np.abs(wave["vout"][inside])))
+    if peak <= 0.0:
+        raise MeasureError("the train has no pulses at the load")
+    cycles = math.floor((train_stop - train_start) * f_lo)
+    grid, values = txmeasure.resample(time, wave["vout"], train_start, train_start + cycles / f_lo, 1e-12)
+    return {"f_lo": f_lo, "idle": idle, "train": train, "peak": peak, "pulses": len(sent), "ones": ones,
+            "grid": grid, "values": values}
+
+
+def train_figures(tones):
+    peak = tones["peak"]
+    return {
+        "lo_line_db": txmeasure.db(abs(tones["train"]) / peak),
+        "lo_line_idle_db": txmeasure.db(abs(tones["idle"]) / peak),
+        "lo_line_common_db": txmeasure.db(abs(tones["train"] - tones["idle"]) / peak),
+        "train_pulses": tones["pulses"],
+        "train_ones": tones["ones"],
+        "train_peak_mv": 1e3 * peak,
+        "train_f_lo_ghz": tones["f_lo"] / 1e9,
+    }
+
+
+def plot_train(path, tones, figures, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    frequency, amplitude = zoom_spectrum(tones["grid"], tones["values"], tones["f_lo"])
+    level = 20.0 * np.log10(np.maximum(amplitude, 1e-15) / tones["peak"])
+    offset = (frequency - tones["f_lo"]) / 1e6
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(offset, level, linewidth=0.7, color="tab:blue", label="train")
+    axes.plot([0.0], [figures["lo_line_db"]], "o", color="tab:red", markersize=5,
+              label=f"tone at f_LO, {figures['lo_line_db']:.1f} dB")
+    axes.plot([0.0], [figures["lo_line_idle_db"]], "v", color="tab:green", markersize=5,
+              label=f"idle residual, {figures['lo_line_idle_db']:.1f} dB")
+    axes.plot([0.0], [figures["lo_line_common_db"]], "s", color="tab:purple", markersize=4,
+              label=f"bit-independent part, {figures['lo_line_common_db']:.1f} dB")
+    axes.set_xlabel(f"offset from f_LO = {tones['f_lo'] / 1e9:.4f} GHz (MHz)")
+    axes.set_ylabel("amplitude re pulse peak (dB)")
+    axes.set_title(f"model at {corner}, {tones['pulses']} pulses ({tones['ones']} of each bit)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}")
 
 
 def train(args):
-    wave = load(args.wave, ("vout", "vlo"))
-    time = wave["time"]
-    f_lo = txmeasure.lo_frequency(time, wave["vlo"], time[0] + 5e-9, time[-1])
-    frequency, psd, line_db = lo_line(time, wave["vout"], f_lo)
+    wave = load(args.wave, ("vout", "vlo", "clk", "gen_en", "data"))
+    tones = train_tones(wave)
+    figures = train_figures(tones)
     if args.plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        band = (frequency >= 3e9) & (frequency <= 8e9)
-        level = 10.0 * np.log10(psd[band] / np.max(psd))
-        figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-        axes.plot(frequency[band] / 1e9, level, linewidth=0.6)
-        axes.plot([f_lo / 1e9], [line_db + 2.0], marker="v", color="tab:red", markersize=5)
-        axes.set_xlabel("frequency (GHz)")
-        axes.set_ylabel("PSD re peak (dB)")
-        axes.set_ylim(-80, 3)
-        axes.set_title(f"model, {args.pulses} pulses: LO line {line_db:.1f} dB", fontsize=9)
-        axes.grid(alpha=0.3)
-        figure.tight_layout()
-        figure.savefig(args.plot)
-        print(f"wrote {args.plot}")
-    return f"lo_line_db = {line_db:.2f}\ntrain_f_lo_ghz = {f_lo / 1e9:.5f}"
+        plot_train(args.plot, tones, figures, args.corner)
+    return "\n".join(f"{name} = {value:.5g}" for name, value in figures.items())
+
+
+# Mismatch samples
+
+SPREAD_MID = (2.1e-9, 3.3e-9)
+SPREAD_UP = (5.7e-9, 6.9e-9)
+SPREAD_SAMPLES = 4
+
+
+def sample_zero(path):
+    """In-phase zero (code) and quadrature (LSB) of one mismatch sample's mixer run."""
+    wave = load(path, ("vlo", "vprim"))
+    frequency = txmeasure.lo_frequency(wave["time"], wave["vlo"], SPREAD_MID[0], SPREAD_UP[1])
+    mid, _ = phasor_to_lo(wave, "vprim", SPREAD_MID[0], SPREAD_MID[1], frequency)
+    up, _ = phasor_to_lo(wave, "vprim", SPREAD_UP[0], SPREAD_UP[1], frequency)
+    step = (up - mid) / 4.0
+    if abs(step) <= 0.0:
+        raise MeasureError(f"{path}: the trim did not move the feed-through")
+    relative = mid / step
+    return 16.0 - relative.real, relative.imag, 1e3 * abs(step)
+
+
+def spread_figures(zeros, quadratures, offsets):
+    for name, values in (("mixer", zeros), ("offset", offsets)):
+        if len(values) < SPREAD_SAMPLES:
+            raise MeasureError(f"{len(values)} {name} samples, at least {SPREAD_SAMPLES} needed")
+    values = np.array([zeros, quadratures], dtype=float)
+    offsets = np.array(offsets, dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(offsets))):
+        raise MeasureError("a mismatch sample gave no number")
+    return {
+        "mismatch_samples": len(zeros),
+        "zero_mean_code": float(np.mean(values[0])),
+        "zero_sigma_lsb": float(np.std(values[0], ddof=1)),
+        "quad_sigma_lsb": float(np.std(values[1], ddof=1)),
+        "offset_mean_mv": float(np.mean(offsets)),
+        "offset_sigma_mv": float(np.std(offsets, ddof=1)),
+    }
+
+
+def spreads(args):
+    try:
+        offsets = [float(value) for value in args.offsets.split(",") if value.strip()]
+    except ValueError:
+        raise MeasureError(f"unreadable offsets {args.offsets!r}") from None
+    zeros, quadratures = [], []
+    for path in args.waves:
+        zero, quadrature, lsb = sample_zero(path)
+        print(f"  {os.path.basename(path)}: zero at code {zero:.3f}, quadrature {quadrature:+.3f} LSB, "
+              f"LSB {lsb:.3f} mV")
+        zeros.append(zero)
+        quadratures.append(quadrature)
+    figures = spread_figures(zeros, quadratures, offsets)
+    return "\n".join(f"{name} = {value:.5g}" for name, value in figures.items())
 
 
 # Calibration record
@@ -488,7 +596,10 @@ def main():
     command = commands.add_parser("train")
     command.add_argument("--wave", required=True)
     command.add_argument("--plot")
-    command.add_argument("--pulses", type=int, default=1000)
+    command.add_argument("--corner", default="tt")
+    command = commands.add_parser("spreads")
+    command.add_argument("waves", nargs="+")
+    command.add_argument("--offsets", required=True)
     command = commands.add_parser("record")
     command.add_argument("--record", required=True)
     command.add_argument("--params", required=True)
@@ -513,6 +624,8 @@ def main():
             print(compare(args))
         elif args.command == "train":
             print(train(args))
+        elif args.command == "spreads":
+            print(spreads(args))
         elif args.command == "record":
             print(record(args))
     except (MeasureError, OSError, KeyError, ValueError) as error:
