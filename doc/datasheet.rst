@@ -213,6 +213,8 @@ Pulse width
 Characteristics
 ---------------
 
+.. results begin: written by doc/write_results.py
+
 Figures from the ``.ci/run`` of a clean clone (signoff run of signoff/anknotchpulse.toml), tx
 bench on transistors with the extracted mixer and DAC, other blocks schematic.
 
@@ -264,6 +266,8 @@ bench on transistors with the extracted mixer and DAC, other blocks schematic.
      - 4.73 to 5.77
      - 4.83 to 5.91
      - 4.63 to 5.56
+
+.. results end
 
 In 10 fixed-seed mismatch samples at tt the residual after calibration is -41.1 dB or lower, the
 idle peak -37.7 dB or lower and the null 20.4 dB or more. The comparator's offset sigma is

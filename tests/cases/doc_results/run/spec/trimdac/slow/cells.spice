@@ -1,0 +1,2 @@
+.subckt anp_trimdac vdd vss
+.ends

@@ -19,6 +19,8 @@ The datasheet is doc/datasheet.rst. The latest clean-clone `.ci/run` (56 min, 39
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of this tree, on 8 cores of a 2.0 GHz host. It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench simulates their extracted netlists (capacitance only). The other blocks are schematics. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner.
 
+<!-- results begin: written by doc/write_results.py -->
+
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Bits sent with the right polarity | 8 of 8 | 8 | 8 | 8 | tx | extracted mixer and DAC |
@@ -48,6 +50,8 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | Model against transistors, worst null of 4 pulses at the model's code | within 3 dB at tt | 0.42 dB (28.75 against 28.33 dB) | 2.45 dB | 0.84 dB | model | model, and transistors with the extracted mixer and DAC |
 | Residual LO line in the model's 1024-pulse PSD, 2 MHz resolution | reported (stretch) | -16.2 dB | -36.0 dB | -15.5 dB | model | model |
 | Model calibrations within -30 dB, 1000 draws of feed-through and offset | reported | 100 %, worst -35.9 dB | 100 %, worst -34.7 dB | 100 %, worst -35.2 dB | model | model |
+
+<!-- results end -->
 
 The residual LO is the peak amplitude of the feed-through tone at f_LO, relative to the pulse's peak. The idle waveform also carries a 2f_LO tone that no trim code reaches and that does not fill the null, so its peak is reported beside it (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
