@@ -126,6 +126,15 @@ sent is the one latched with tx_en high. The generator's input buffer registers 
 rising clock edge like data, and tx_en is synchronous to clk, so a short pulse of that gate between
 two edges is never sampled. A registered gen_en would have sent one more bit after tx_en fell.
 
+rst_n clears every flop at once, and its release passes a two-flop synchroniser, so the
+sequence's flops see their reset end on the second rising clk edge after rst_n rises and start
+counting on the third. Calibration therefore ends, and ready rises, two clock periods (4 ns) later
+after a release than before the synchroniser. The first logic released rst_n straight to the
+sequence's flops while the SDC timed it as a synchronous input, so a release near a clock edge
+could start some flops one cycle before the others. rst_n is now a false path, and the
+synchroniser's output to the other flops' reset pins is timed by OpenSTA's recovery and removal
+checks (sta_recovery_removal_checks_enabled in the timing script).
+
 The timing at the pins is the same as before the output flops went in. An Icarus run of both
 versions side by side over 50,000 clock cycles of random rst_n, tx_en and cmp (600 resets, inputs
 changed at six points of each cycle, every output compared each 0.125 ns) found no difference, and
@@ -194,6 +203,10 @@ frozen while hold_en is low, no comparison without mix_en, and the noise's sigma
    * - Reset from power-up
      - 1
      - Registers unknown until rst_n falls
+   * - Release of rst_n
+     - 8
+     - rst_n released 0.05 to 1.80 ns after a rising edge, in steps of 0.25 ns. The sequence must
+       start on the third rising edge after the release
    * - Every code as the target
      - 64
      - Zero within 0.3 LSB of each code, random lsb (2 to 4.5 mV), angle (within 15 deg),
@@ -222,21 +235,65 @@ frozen while hold_en is low, no comparison without mix_en, and the noise's sigma
      - rst_n low 2 to 5 cycles into a burst, with tx_en held high
 
 A monitor compares the pins with the sequence just after each rising edge and just before the
-next. Counting the rising edges after the release of rst_n, hold_en and half must be high on edges
+next. Counting the rising edges from the third after rst_n rises, hold_en and half must be high on edges
 8 to 27 only, cmp_clk on edges 11, 15, 19, 23 and 27, and ready from edge 32. vco_en and mix_en must
 be on from edge 1 and then follow tx_en with two more edges after it is seen low. gen_en must
 follow tx_en from the third edge after a wake (the generator then latches the first bit on the
 fourth), and must be low in reset and during calibration. Each SAR decision must follow cmp, and
 the code must not change between decisions or after ready until the next reset. A calibration
-passes when its code lies within half an LSB of the detector's zero. Where a comparison came
-closer to its threshold than its own noise and memory, the largest such deviation widens that
-window, so a case near a boundary accepts either neighbour. The strict cases must also give
-their target code. The reset figure counts the outputs that are X or Z at any sample after the
-first fall of rst_n.
+fails when its code lies further than half an LSB from the detector's zero. Where a comparison
+came closer to its threshold than its own noise and memory, the largest such deviation widens
+that window. A code that passes but is not the code nearest the zero (or, near a boundary, one
+of the two nearest) is a miss. It is printed on a MISS line and counted in the misses figure,
+and the case stays in. A failure is a broken sequence, a wrong SAR decision or an unknown output,
+while a miss is what the detector's gain, memory, offset or noise made of a correct sequence.
+The reset figure counts the outputs that are X or Z at any sample after the first fall of rst_n.
 
-The bench gives 123 cases, 0 failures over 71,119 checks and 0 unknown outputs. 8 of the 16
-boundary cases took the upper neighbour. The planted fault sar_reads_cmp_inverted, in which the
-SAR reads cmp the wrong way round, gives 734 failed checks.
+Given all seven detector parameters as plusargs (+lsb_mv, +angle_deg, +ft_q_mv, +gain,
++offset_mv, +noise_mv and +memory), the bench takes them for every case in place of the random
+settings. It stops when only some are given. The model bench runs the same cases on the
+detector it has just measured at its corner and prints them as model.logic_cases,
+model.logic_failures, model.logic_reset_unknowns and model.logic_misses, with the MISS lines in
+its log. tests/test_logic_detector.tcl checks that a quiet detector gives no miss, that a memory
+of 0.33 gives misses and no failure, and that an incomplete set is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - Cases
+     - Failures
+     - Misses
+     - Unknown outputs
+   * - Within the design's range (``make logic``)
+     - 131
+     - 0
+     - 1
+     - 0
+   * - Measured at tt (model bench)
+     - 131
+     - 0
+     - 0
+     - 0
+   * - Measured at slow (model bench)
+     - 131
+     - 0
+     - 63
+     - 0
+   * - Measured at fast (model bench)
+     - 131
+     - 0
+     - 0
+     - 0
+
+The one miss within the design's range is code 8/1, which ended at 7. At slow the hold keeps
+31.7 % of the previous comparison and the gain is 0.451, and 63 of the 131 cases end off the
+nearest code (58 of the 123 cases before the release cases were added). The random cases first
+stayed inside an LSB of 2 to 4.5 mV, a gain of 0.51 to 0.76 and a memory of 8 % at most, while
+the measured detector has an LSB of 5.11 mV at tt and a memory of 31.7 % at slow, and a case off
+by a code failed where it was strict and passed silently where it was not. The planted fault
+sar_reads_cmp_inverted, in which the SAR reads cmp the wrong way round, has not been rerun on
+this bench.
 
 Flow
 ~~~~
@@ -252,7 +309,7 @@ slow corner takes them 11 % up and the fast one 11 % down. It counts the router'
 violations, the antenna check, KLayout's DRC of the final GDS and the slew, capacitance and fanout
 violators, and traces every output back through buffers and inverters to a flop (the
 logic_outputs row). Last, it runs the logic bench on the routed netlist with the kit's cell models
-in Icarus, without delays, which gives the same 123 cases with 0 failures and 0 unknown outputs
+in Icarus, without delays, which gives the same 131 cases with 0 failures and 0 unknown outputs
 (the logic_netlist and logic_netlist_reset rows).
 
 .. list-table::
@@ -262,15 +319,18 @@ in Icarus, without delays, which gives the same 123 cases with 0 failures and 0 
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow (1.08 V, 125 C)
-     - 0.1165
-     - 0.1293
+     - 0.1117
+     - 0.1181
    * - fast (1.32 V, -40 C)
-     - 0.3710
-     - 0.1331
+     - 0.3696
+     - 0.0760
 
 The worst setup path is tx_en to gen_en through the AND gate, inside the 0.8 ns and 0.6 ns port
-budgets. Routing, antenna, DRC and electrical violations are all 0. The flow took 116 s on one core
-with nothing else running and 207 s on a busy host, and the DRC and timing about 10 s more.
+budgets. The worst hold path is the synchroniser's own flop to flop at fast. The recovery checks
+of the synchroniser's release leave 0.812 ns at slow and the removal checks 0.193 ns at fast.
+Routing, antenna, DRC and electrical violations are all 0. The flow took 116 s on one core with
+nothing else running on a 2.0 GHz host, 207 s on a busy one and 70 s on the AMD EPYC host of the
+synchroniser's run, and the DRC and timing about 10 s more.
 
 Two things are left out. The DRC runs the kit's sg13g2_minimal deck with its global density rules
 switched off, because they hold over a whole chip after its fill. On this macro alone they give 15
@@ -1006,8 +1066,8 @@ Agreement with the transistors
    residual is taken with the generator idle from 3.5 to 5.8 ns, and bits 1 0 1 1 are launched
    at 6, 8, 10 and 12 ns. The model runs the same pattern. Both are measured with the tx bench's
    single-period spectrum (benches/post/txmeasure.py), and the worst of the four pulses is
-   compared. At tt (``signoff sim ... model --corner tt --samples 0``, mixer and DAC extracted,
-   the rest schematic):
+   compared. At tt (``signoff sim signoff/anknotchpulse.toml model --corner tt --samples 0``,
+   mixer and DAC extracted, the rest schematic):
 
    .. list-table::
       :header-rows: 1
@@ -1016,70 +1076,122 @@ Agreement with the transistors
         - Transistors
         - Model
       * - Null depth, worst of 4 pulses (dB)
-        - 28.33
-        - 28.75
+        - 28.15
+        - 28.91
       * - Null depth of pulses 1 to 4 (dB)
-        - 31.78, 30.95, 30.00, 28.33
-        - 29.91, 31.60, 28.75, 29.17
+        - 30.60, 30.86, 30.95, 28.15
+        - 30.05, 30.09, 28.91, 29.34
       * - Residual LO with the generator idle, code 15 (dB)
-        - -45.8
-        - -49.2
+        - -44.9
+        - -47.4
       * - Swing at the load (mVpp)
-        - 340.5
+        - 340.6
         - 348.1
       * - f_LO (GHz)
         - 5.297
         - 5.300
 
-   The model's null is 0.42 dB from the transistors' (model.null_error_db, at most 3 dB).
-   Pulse by pulse the two differ by 0.6 to 1.9 dB at tt. The same comparison at slow and fast
-   gives 2.45 and 0.84 dB on the worst pulse, but up to 3.6 dB (slow, pulse 1) and 4.4 dB
-   (fast, pulse 4) on single pulses, so the model's pulse-to-pulse detail is weaker than its
+   The model's null is 0.76 dB from the transistors' (model.null_error_db, at most 3 dB).
+   Pulse by pulse the two differ by 0.6 to 2.0 dB at tt. The same comparison gives 2.78 dB at
+   slow and 0.28 dB at fast on the worst pulse, but up to 3.7 dB (slow, pulse 1) and 3.6 dB
+   (fast, pulse 3) on single pulses, so the model's pulse-to-pulse detail is weaker than its
    worst-case figure. The row judges tt alone.
    The tuning points are joined by straight lines, and the mixer run at the vtune found
-   that way measured 5.2967 GHz, so the transistor run's LO is 3 MHz below channel 60.
+   that way measured 5.2965 GHz, so the transistor run's LO is 3.5 MHz below channel 60.
 
-Long pseudo-random train
-   The model sends 1024 pulses of a PRBS-15 sequence from a fixed seed at 500 Mpulse/s, at the
-   calibrated code. Its PSD (Welch, Hann window, 2 MHz resolution, from 6 ns on) shows the
-   residual LO as a line at f_LO, -16.2 dB from the PSD's peak at tt, -36.0 dB at slow and
-   -15.5 dB at fast (model.lo_line_db). Note that a line's level against a continuum depends on
-   the resolution bandwidth. The line holds more than the residual. The part of each pulse that
-   does not change sign with the bit (the mean of the two bits' lf tables, and the square term
-   of the conversion) also lands on f_LO in every period, and the SAR, which calibrates with
-   the generator idle, does not see it. In the model's currents at the primary this part is
-   3.2 uA against a residual of 5.0 uA at tt, nearly in phase, so the line rises. At slow it is
-   4.3 uA against 3.7 uA in opposite phase, so the two nearly cancel. ``make model-plots`` draws
-   doc/model_psd_tt.png from the tt run.
-
-Calibration record
-   The bench also calibrates 1000 times with the model's SAR, drawing for each calibration the
-   feed-through on the trim axis, the feed-through across it and the comparator's offset. The
-   draws take the model's own F as their mean and the following spreads:
+Tone at f_LO in a long train
+   After 100 ns with the generator idle, the model sends 1024 pulses at 500 Mpulse/s at the
+   calibrated code. The bits are the first window of the PRBS-15 sequence (fixed seed) that holds
+   512 ones and 512 zeros, so the part of each pulse that changes sign with the bit cancels at
+   f_LO. What is left is the idle residual and the part of each pulse that does not change sign
+   with the bit, which is the mean of the two bits' lf tables and the square term of the
+   conversion. The SAR calibrates with the generator idle and never sees the second part.
+   benches/post/model_post.py takes each part as a tone at the LO's own frequency and phase, over
+   whole LO cycles of the idle stretch and of the 1024 bit periods, and divides its amplitude by
+   the train's peak at the load. model.lo_line_db is the tone of the train, and the bit-independent
+   part is the train's tone less the idle one, as phasors:
 
    .. list-table::
       :header-rows: 1
 
-      * - Input
-        - Sigma
-        - Source
-      * - Comparator offset at the hold
-        - 0.757 mV
-        - offset bench, 30 samples, in the sign-off run recorded in the README
-      * - Feed-through on the trim axis
-        - 1.067 LSB
-        - in-phase zeros of the 10 mismatch samples at tt (13.65 to 16.86), ``make
-          mismatch-sweep``, under Calibration in mismatch
-      * - Feed-through across the trim axis
-        - 0.05 LSB
-        - quadrature at mid-code of the same samples, at most 0.19 mV against an LSB of 2.2 to
-          2.6 mV at the load
+      * - Tone at f_LO over the pulse peak (dB)
+        - tt
+        - slow
+        - fast
+      * - Train (model.lo_line_db)
+        - -44.1
+        - -64.4
+        - -45.0
+      * - Idle residual (model.lo_line_idle_db)
+        - -47.4
+        - -48.8
+        - -45.9
+      * - Bit-independent part (model.lo_line_common_db)
+        - -54.0
+        - -48.3
+        - -63.8
+
+   At slow the two parts are of equal size and nearly opposite, so the train's tone falls 16 dB
+   under either. At tt they add. The plot (model_lo_tone.png in the run folder) shows the train's
+   amplitude spectrum 20 MHz either side of f_LO, computed on the same samples as the tone, with
+   the three values marked.
+
+   The figure was first a Welch PSD line, the highest 2 MHz bin near f_LO over the PSD's peak,
+   from 1024 PRBS bits with 523 ones. A line's level against a continuum depends on the
+   resolution bandwidth, and the 22 more ones added part of the bits' own tone, so that figure
+   (-16.2 dB at tt) measured neither the residual nor the tone. The tone is now measured as an
+   amplitude on a bit-balanced sequence, with its two parts apart.
+
+Calibration record
+   The bench also calibrates 1000 times with the model's SAR, drawing for each calibration the
+   feed-through on the trim axis, the feed-through across it and the comparator's offset. The
+   draws take the model's own F and offset as their means, and their spreads come from eight
+   mismatch samples that the bench runs at its own corner. Each sample is one ngspice run on the
+   kit's mismatch section of the corner's MOS models (mos_tt_mismatch, mos_ss_mismatch or
+   mos_ff_mismatch) with seeds 101 to 108. The mixer and DAC sample drives the LO from 50 ohm
+   sources at the VCO's measured amplitude and gives the in-phase zero (code) and the quadrature
+   (LSB) from codes 16 and 20. The detector sample ramps the sampling nodes by 0.47 mV a
+   comparison, as the offset bench does, and gives the comparator's offset at the hold. The
+   record fails when a sample or a spread is missing, and the model refuses a record without
+   all three spreads.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Spread over 8 samples
+        - tt
+        - slow
+        - fast
+      * - In-phase zero, mean (code) and sigma (LSB)
+        - 15.06, 1.007
+        - 15.00, 1.545
+        - 15.16, 0.911
+      * - Quadrature sigma (LSB)
+        - 0.097
+        - 0.112
+        - 0.115
+      * - Comparator offset sigma at the hold (mV)
+        - 1.20
+        - 0.86
+        - 1.71
+      * - Record: share within -30 dB (%)
+        - 100
+        - 100
+        - 99.9
+      * - Record: median, 99th percentile and worst (dB)
+        - -46.8, -35.6, -33.8
+        - -46.9, -35.9, -30.5
+        - -43.2, -32.1, -29.1
+      * - Record: draws off the code nearest the zero (%)
+        - 27.0
+        - 45.7
+        - 45.0
 
    The residual after calibration is taken at the load through the network's ratio at f_LO and
-   set against the model's pulse peak. At tt every draw meets -30 dB. The median is -49.0 dB,
-   the 99th percentile -38.4 dB and the worst -35.9 dB, and 17.0 % of the draws end one code
-   from the code nearest the feed-through's zero (none further). The calibrated codes span 12
-   to 19. The record costs under a second.
+   set against the model's pulse peak. One draw of 1000 at fast ends at -29.1 dB. Eight samples
+   give each sigma to about 25 %, and the offset sigma at tt (1.20 mV) is above the offset bench's
+   0.757 mV from 30 samples. The spreads were first typed into the bench from a run at tt and
+   reused at slow and fast, with the quadrature set to 0.05 LSB by hand.
 
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so both
@@ -1095,7 +1207,8 @@ Noise
    null's floor.
 
 Parameters by corner
-   Model bench runs at tt, slow and fast (``signoff sim ... model --corner C --samples 0``):
+   Model bench runs at tt, slow and fast (``signoff sim signoff/anknotchpulse.toml model
+   --corner C --samples 0``, mixer and DAC extracted):
 
    .. list-table::
       :header-rows: 1
@@ -1111,47 +1224,47 @@ Parameters by corner
       * - Pulse peak, bit 1 and bit 0 (mV)
         - 314, 316
         - 311, 314
-        - 296, 296
+        - 296, 297
       * - Lobe spacing, peak to trough (ps)
         - 470
         - 595
         - 420 to 425
       * - Net area, bit 1 and bit 0 (% of a lobe)
-        - -0.22, -1.32
-        - -3.33, +2.38
+        - -0.23, -1.32
+        - -3.33, +2.37
         - +0.95, -1.24
       * - vtune for 5.300 GHz (V)
-        - 0.693
-        - 0.490
-        - 0.928
+        - 0.692
+        - 0.489
+        - 0.927
       * - f_LO of the mixer run at that vtune (GHz)
-        - 5.2967
+        - 5.2965
         - 5.2929
-        - 5.2999
+        - 5.2997
       * - LO amplitude, differential peak (V)
-        - 0.680
-        - 0.588
-        - 0.724
+        - 0.681
+        - 0.589
+        - 0.725
       * - Wake delay and time constant (ps)
-        - 35, 475
-        - 836, 639
+        - 36, 474
+        - 835, 639
         - 152, 54
       * - Feed-through at mid-code, on and across the trim axis (mV at the primary)
-        - 3.85, 0.19
-        - 2.49, 0.10
-        - 3.32, 0.24
+        - 3.55, -0.26
+        - 2.28, -0.27
+        - 3.08, -0.15
       * - LSB (mV at the primary)
-        - 5.12
+        - 5.11
         - 3.70
         - 4.72
       * - Conversion gain c1 (mA/V into the primary)
         - 4.96
         - 4.12
-        - 6.66
+        - 6.65
       * - Primary capacitance (fF) and resistance (ohm) per side
-        - 150, 388
-        - 151, 1238
-        - 162, 173
+        - 151, 388
+        - 151, 1236
+        - 163, 173
       * - Load over primary at f_LO
         - 0.484
         - 0.484
@@ -1161,9 +1274,9 @@ Parameters by corner
         - 0.451
         - 0.606
       * - Sensing angle against the trim axis (degrees)
-        - -0.9
-        - 3.9
-        - 2.3
+        - -1.0
+        - 3.8
+        - 2.2
       * - Hold memory at the next comparison (%)
         - 0.54
         - 31.7
@@ -1181,21 +1294,21 @@ Parameters by corner
         - 15
         - 15
       * - Null depth, transistors and model, worst of 4 (dB)
-        - 28.33, 28.75
-        - 25.42, 27.87
-        - 25.14, 25.97
+        - 28.15, 28.91
+        - 25.06, 27.84
+        - 26.28, 26.00
       * - Null error (dB)
-        - 0.42
-        - 2.45
-        - 0.84
-      * - LO line in the long train (dB)
-        - -16.2
-        - -36.0
-        - -15.5
-      * - Record: share within -30 dB, worst (dB)
-        - 100 %, -35.9
-        - 100 %, -34.7
-        - 100 %, -35.2
+        - 0.76
+        - 2.78
+        - 0.28
+      * - Tone at f_LO in the long train (dB)
+        - -44.1
+        - -64.4
+        - -45.0
+      * - Logic bench cases on the measured detector: cases, failures, misses
+        - 131, 0, 0
+        - 131, 0, 63
+        - 131, 0, 0
 
 Planted fault vco_pair_oversized
    The patch tests/faults/vco_pair_oversized.patch enters both devices of the VCO's
@@ -1229,23 +1342,26 @@ Planted fault vco_pair_oversized
         - 29.34, 28.87
 
 Run time
-   On the 2.0 GHz host of the run times below, with other runs sharing it, the model bench took
-   4.48 CPU-minutes at tt (4 min 24 s user and 5 s system), 4.56 at slow and 4.63 at fast, 13.7
-   CPU-minutes in all, about 0.8 of a first-cut tx run of 17 CPU-minutes. At tt the transistor
-   run took 101 s of wall time, the tuning points 52 s, the mixer 34 s, the generator 23 s,
-   the detector 10 s and the noise runs 7 s, and Verilator's build and the model's runs most of
-   the rest.
+   The three corners ran side by side on an 8-core AMD EPYC host shared with other runs, and
+   each took 285 to 289 s of wall time. At tt the transistor run took 36 s, the mixer 17 s, the
+   eight mismatch samples 148 s (about 5.6 s for the mixer and DAC and 12.7 s for the
+   comparator each), the tone's measurement 25 s and the logic cases under 1 s. The mismatch
+   samples are the only large addition, about 2.5 CPU-minutes a corner on this host. The notes
+   before this change measured 4.5 CPU-minutes at tt on a 2.0 GHz host where check.sp took 101 s
+   against 36 s here, so the samples should cost about 7 CPU-minutes a corner there, 21 for the
+   three corners, which is 1.2 first-cut tx runs.
 
 Limits of the model
    The detector run keeps 0.54 % of the previous step at tt, while the fits to the mismatch
    runs found 7 to 12 % (Calibration in mismatch). The detector run drives the primary from
    50 ohm sources, not through the output network, and the difference has not been followed
-   further. At slow the hold
-   has not settled 6 ns into a step and keeps 31.7 %, and its gain falls to 0.45. The record at
-   slow shows this as 36.1 % of draws one code and 0.8 % two codes from the nearest code
-   (17.0 % one code at tt), still all within -30 dB. The conversion is a cubic in the
-   instantaneous lf, so the mixer's own delay is a phase at f_LO, and the generator's pulses
-   are taken isolated and added, so a pulse's effect on its neighbour's shape is left out.
+   further. At slow the hold has not settled 6 ns into a step and keeps 31.7 %, and its gain
+   falls to 0.45. The record at slow shows this as 45.7 % of draws off the nearest code (27.0 %
+   at tt). The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a phase
+   at f_LO, and the generator's pulses are taken isolated and added, so a pulse's effect on its
+   neighbour's shape is left out. The mismatch samples take the LO from ideal sources through
+   50 ohm and not from the VCO, and vary the MOS devices only (the kit's resistors and
+   capacitors keep their corner values).
 
 Open points
 -----------
