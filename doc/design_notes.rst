@@ -292,8 +292,8 @@ nearest code (58 of the 123 cases before the release cases were added). The rand
 stayed inside an LSB of 2 to 4.5 mV, a gain of 0.51 to 0.76 and a memory of 8 % at most, while
 the measured detector has an LSB of 5.11 mV at tt and a memory of 31.7 % at slow, and a case off
 by a code failed where it was strict and passed silently where it was not. The planted fault
-sar_reads_cmp_inverted, in which the SAR reads cmp the wrong way round, has not been rerun on
-this bench.
+sar_reads_cmp_inverted, in which the SAR reads cmp the wrong way round, gives 671 failed checks
+(and 111 misses) on a patched copy.
 
 Flow
 ~~~~
