@@ -141,7 +141,9 @@ vvddd vddd 0 {vddd}
 vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)
 rclk clk_src clk 50
 vdata data 0 0
-vrst rst_src 0 pwl(0 0 4.3n 0 4.35n {vddd})
+* rst_n is released 0.3 ns in, so anp_cal's reset synchroniser lets the sequence start on the
+* rising edge at 5 ns.
+vrst rst_src 0 pwl(0 0 0.3n 0 0.35n {vddd})
 rrst rst_src rst_n 50
 vtxen tx_en 0 0
 vpw1 pw1 0 {vddd}

@@ -16,7 +16,9 @@ rclk clk_src clk 50
 vdata data_src 0 pwl(0 0 83.3n 0 83.35n {vddd} 89.3n {vddd} 89.35n 0 91.3n 0 91.35n {vddd}
 + 93.3n {vddd} 93.35n 0)
 rdata data_src data 50
-vrst rst_src 0 pwl(0 0 4.3n 0 4.35n {vddd})
+* rst_n is released 0.3 ns in, so anp_cal's reset synchroniser lets the sequence start on the
+* rising edge at 5 ns.
+vrst rst_src 0 pwl(0 0 0.3n 0 0.35n {vddd})
 rrst rst_src rst_n 50
 vtxen txen_src 0 pwl(0 0 77.3n 0 77.35n {vddd} 99.3n {vddd} 99.35n 0)
 rtxen txen_src tx_en 50
