@@ -133,7 +133,12 @@ after a release than before the synchroniser. The first logic released rst_n str
 sequence's flops while the SDC timed it as a synchronous input, so a release near a clock edge
 could start some flops one cycle before the others. rst_n is now a false path, and the
 synchroniser's output to the other flops' reset pins is timed by OpenSTA's recovery and removal
-checks (sta_recovery_removal_checks_enabled in the timing script).
+checks (sta_recovery_removal_checks_enabled in the timing script). The tx bench and the sweep
+decks of benches/common.tcl now release rst_n 0.3 ns into the run instead of 4.3 ns, so the
+synchroniser's edges at 1 and 3 ns put the sequence's first edge at 5 ns as before. The tx bench
+at tt then gave the figures of the last sign-off run (null 28.24 dB, residual -45.44 dB, code 15),
+and cal_sweep at tt a code error of 0 LSB. Before that change cal_sweep read the SAR's code at
+ready, which now came after its sweep had taken over, and gave code 0.
 
 The timing at the pins is the same as before the output flops went in. An Icarus run of both
 versions side by side over 50,000 clock cycles of random rst_n, tx_en and cmp (600 resets, inputs
