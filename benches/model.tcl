@@ -462,7 +462,7 @@ run_model +mode=train +code=$code +wave=$dir/model_train.txt
 # a fixed seed, since a run keeps its draw across reset. The mixer and DAC see the LO from 50 ohm
 # sources at the VCO's amplitude, which leaves out the VCO's wake, and give the in-phase zero and
 # the quadrature in LSB. The detector alone gives the comparator's offset at the hold from a ramp
-# of 0.47 mV a comparison.
+# of 0.5 mV a comparison over -6 to 6.5 mV, the offset bench's first pass.
 set mismatch_samples 8
 set handle [open $env(SIGNOFF_HEADER)]
 set header_text [read $handle]
@@ -546,7 +546,7 @@ wrdata mismatch_mixer_$sample.txt vlo vprim
     # Comparator offset: a ramp at the sampling nodes with the LO frozen and the hold connected
     write_file $dir/mismatch_offset_$sample.sp "model mismatch sample $sample: comparator offset
 $sample_lines
-.param ramp_start=-4.0m ramp_stop=4.5m
+.param ramp_start=-6m ramp_stop=6.5m
 vlo_p lo_p_src 0 {vdd+0.3}
 rlo_p lo_p_src lo_p 50
 vlo_n lo_n_src 0 {vdd-0.3}
@@ -559,22 +559,22 @@ vhold hold_src 0 pwl(0 0 1n 0 1.05n {vddd})
 rhold hold_src hold_en 50
 vclk clk_src 0 pulse(0 {vddd} 9.95n 50p 50p 3.95n 8n)
 rclk clk_src cmp_clk 50
-vin_p in_p_src 0 pwl(0 {0.6+ramp_start/2} 9.975n {0.6+ramp_start/2} 153.975n {0.6+ramp_stop/2})
+vin_p in_p_src 0 pwl(0 {0.6+ramp_start/2} 9.975n {0.6+ramp_start/2} 209.975n {0.6+ramp_stop/2})
 rin_p in_p_src xsd.xsampler.s_p 50
-vin_n in_n_src 0 pwl(0 {0.6-ramp_start/2} 9.975n {0.6-ramp_start/2} 153.975n {0.6-ramp_stop/2})
+vin_n in_n_src 0 pwl(0 {0.6-ramp_start/2} 9.975n {0.6-ramp_start/2} 209.975n {0.6-ramp_stop/2})
 rin_n in_n_src xsd.xsampler.s_n 50
 xsd vdd 0 vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp anp_signdet
 xload_p cmp_load cmp vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 xload_n cmp_load cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 .save v(cmp) v(xsd.hold_p) v(xsd.hold_n)
 .control
-tran 5p 159n
+tran 5p 215n
 let vdiff = v(xsd.hold_p) - v(xsd.hold_n)
 let found = 0
 let dec_last = -1
 let vin_last = 0
 let k = 0
-while k < 19
+while k < 26
   let t_in = 9.975n + k*8n
   let t_out = t_in + 3.5n
   meas tran vin_k find vdiff at=\$&t_in

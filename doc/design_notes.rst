@@ -1155,8 +1155,9 @@ Calibration record
    kit's mismatch section of the corner's MOS models (mos_tt_mismatch, mos_ss_mismatch or
    mos_ff_mismatch) with seeds 101 to 108. The mixer and DAC sample drives the LO from 50 ohm
    sources at the VCO's measured amplitude and gives the in-phase zero (code) and the quadrature
-   (LSB) from codes 16 and 20. The detector sample ramps the sampling nodes by 0.47 mV a
-   comparison, as the offset bench does, and gives the comparator's offset at the hold. The
+   (LSB) from codes 16 and 20. The detector sample ramps the sampling nodes from -6 to 6.5 mV by
+   0.5 mV a comparison, as the offset bench's first pass does, and gives the comparator's offset
+   at the hold. The
    record fails when a sample or a spread is missing, and the model refuses a record without
    all three spreads.
 
@@ -1176,26 +1177,29 @@ Calibration record
         - 0.112
         - 0.115
       * - Comparator offset sigma at the hold (mV)
-        - 1.20
-        - 0.86
-        - 1.71
+        - 1.06
+        - 0.91
+        - 1.61
       * - Record: share within -30 dB (%)
         - 100
         - 100
-        - 99.9
+        - 100
       * - Record: median, 99th percentile and worst (dB)
-        - -46.8, -35.6, -33.8
-        - -46.9, -35.9, -30.5
-        - -43.2, -32.1, -29.1
+        - -47.2, -36.9, -35.3
+        - -46.7, -35.7, -30.5
+        - -43.5, -32.4, -30.6
       * - Record: draws off the code nearest the zero (%)
-        - 27.0
-        - 45.7
-        - 45.0
+        - 23.9
+        - 46.9
+        - 43.1
 
    The residual after calibration is taken at the load through the network's ratio at f_LO and
-   set against the model's pulse peak. One draw of 1000 at fast ends at -29.1 dB. Eight samples
-   give each sigma to about 25 %, and the offset sigma at tt (1.20 mV) is above the offset bench's
-   0.757 mV from 30 samples. The spreads were first typed into the bench from a run at tt and
+   set against the model's pulse peak. Every draw meets -30 dB, with 0.5 dB to spare at slow and
+   0.6 dB at fast. Eight samples give each sigma to about 25 %, and the offset sigma at tt
+   (1.06 mV) is above the offset bench's 0.757 mV from 30 samples. A first cut of the detector
+   sample ramped over -4 to 4.5 mV only, which leaves 2.5 sigma at fast and would stop the bench
+   on a sample outside it. With its 0.47 mV steps it gave 1.20, 0.86 and 1.71 mV, and one draw at
+   fast ended at -29.1 dB. The spreads were first typed into the bench from a run at tt and
    reused at slow and fast, with the quadrature set to 0.05 LSB by hand.
 
 Noise
@@ -1348,20 +1352,20 @@ Planted fault vco_pair_oversized
 
 Run time
    The three corners ran side by side on an 8-core AMD EPYC host shared with other runs, and
-   each took 285 to 289 s of wall time. At tt the transistor run took 36 s, the mixer 17 s, the
-   eight mismatch samples 148 s (about 5.6 s for the mixer and DAC and 12.7 s for the
-   comparator each), the tone's measurement 25 s and the logic cases under 1 s. The mismatch
-   samples are the only large addition, about 2.5 CPU-minutes a corner on this host. The notes
-   before this change measured 4.5 CPU-minutes at tt on a 2.0 GHz host where check.sp took 101 s
-   against 36 s here, so the samples should cost about 7 CPU-minutes a corner there, 21 for the
-   three corners, which is 1.2 first-cut tx runs.
+   each took 341 to 352 s of wall time. At tt the transistor run took 39 s, the mixer 17 s, the
+   eight mismatch samples 199 s (about 6 s for the mixer and DAC and 19 s for the comparator
+   each), the tone's measurement about 25 s and the logic cases under 1 s. The mismatch samples
+   are the only large addition, about 3.3 CPU-minutes a corner on this host. The notes before
+   this change measured 4.5 CPU-minutes at tt on a 2.0 GHz host where check.sp took 101 s
+   against 39 s here, so the samples should cost about 9 CPU-minutes a corner there, 26 for the
+   three corners, which is 1.5 first-cut tx runs of 17 CPU-minutes.
 
 Limits of the model
    The detector run keeps 0.54 % of the previous step at tt, while the fits to the mismatch
    runs found 7 to 12 % (Calibration in mismatch). The detector run drives the primary from
    50 ohm sources, not through the output network, and the difference has not been followed
    further. At slow the hold has not settled 6 ns into a step and keeps 31.7 %, and its gain
-   falls to 0.45. The record at slow shows this as 45.7 % of draws off the nearest code (27.0 %
+   falls to 0.45. The record at slow shows this as 46.9 % of draws off the nearest code (23.9 %
    at tt). The conversion is a cubic in the instantaneous lf, so the mixer's own delay is a phase
    at f_LO, and the generator's pulses are taken isolated and added, so a pulse's effect on its
    neighbour's shape is left out. The mismatch samples take the LO from ideal sources through
