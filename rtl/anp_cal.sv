@@ -36,6 +36,7 @@ module anp_cal (
     // Every pin that drives an analog block comes from its own flop, loaded with the decode
     // of the next state, so it changes on the same edge as the state without a decode glitch.
     logic       stepping;
+    logic       connect;
     logic       fire;
     logic       done;
     logic       generate_ok;
@@ -106,6 +107,7 @@ module anp_cal (
             warm_count  <= 2'd0;
             off_count   <= 2'd0;
             stepping    <= 1'b0;
+            connect     <= 1'b0;
             fire        <= 1'b0;
             done        <= 1'b0;
             generate_ok <= 1'b0;
@@ -118,6 +120,7 @@ module anp_cal (
             warm_count  <= warm_next;
             off_count   <= off_next;
             stepping    <= (state_next == STEP);
+            connect     <= (state_next == STEP) && !(state == STEP && phase_next == 2'd0);
             fire        <= (state_next == STEP) && (phase_next == 2'd3);
             done        <= (state_next == DONE);
             generate_ok <= (state_next == DONE) && radio_next && (warm_next == 2'd2);
@@ -132,7 +135,9 @@ module anp_cal (
     assign vco_en  = radio_on;
     assign mix_en  = radio_on;
     assign gen_en  = generate_ok && tx_en;
-    assign hold_en = stepping;
+    // hold_en falls for the first clk cycle of steps 2 to 5, so the hold is equalised and the
+    // comparator's kickback and the previous step are cleared. Before step 1 it is equalised already.
+    assign hold_en = connect;
     assign cmp_clk = fire;
     assign half    = stepping;
     assign ready   = done;

@@ -33,6 +33,8 @@ def synthetic(path, offset, slope, sar_code, hold_gain, hold_zero, lo_phase=0.7,
     phasor = offset + slope * code
     vout = np.real(phasor * np.exp(1j * (omega * time + lo_phase)))
     hold_en = ((time >= 19e-9) & (time < 59e-9)) * 1.2
+    for fire in FIRES[1:]:
+        hold_en[(time >= fire - 6e-9) & (time < fire - 4e-9)] = 0.0
     cmp_clk = np.zeros(time.shape)
     for fire in FIRES:
         cmp_clk[(time >= fire) & (time < fire + 2e-9)] = 1.2

@@ -74,10 +74,10 @@ N 460 -260 440 -260 {lab=inn}
 N 200 -230 400 -230 {lab=tail}
 N 300 -230 300 -130 {lab=tail}
 C {lab_wire.sym} 300 -150 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -100 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -100 0 0 {name=M0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 -100 0 1 {name=l20 lab=vss}
-T {narrow tail keeps the pair
-near weak inversion} 340 -120 0 0 0.15 0.15 {}
+T {16 um: 1 mV decided 1.6 ns after
+the edge at slow, within the 2 ns cycle} 340 -120 0 0 0.15 0.15 {}
 N 100 -100 260 -100 {lab=clk}
 N 300 -70 300 40 {lab=vss}
 T {equal loads on out_n and out_p, low

@@ -37,8 +37,9 @@ def calibration_steps(time, wave, threshold):
     hold_fall = txmeasure.crossings(time, wave["hold_en"], threshold, rising=False)
     fire = txmeasure.crossings(time, wave["cmp_clk"], threshold, rising=True)
     taken = txmeasure.crossings(time, wave["cmp_clk"], threshold, rising=False)
-    if hold_rise.size != 1 or hold_fall.size != 1 or fire.size != 5 or taken.size != 5:
-        raise txmeasure.MeasureError(f"expected one hold pulse and five comparator edges, found "
+    # hold_en falls for the equalising cycle at the start of steps 2 to 5, so it rises five times
+    if hold_rise.size != 5 or hold_fall.size != 5 or fire.size != 5 or taken.size != 5:
+        raise txmeasure.MeasureError(f"expected five hold pulses and five comparator edges, found "
                                      f"{hold_rise.size}, {hold_fall.size} and {fire.size}")
     steps = []
     # The logic takes cmp on the clock edge that ends the comparator's cycle.
@@ -47,7 +48,7 @@ def calibration_steps(time, wave, threshold):
         held = float(txmeasure.sample_at(time, wave["hold_diff"], edge - 0.02e-9))
         decision = int(txmeasure.sample_at(time, wave["cmp"], end - 0.05e-9) > threshold)
         steps.append((edge, code, held, decision))
-    return hold_rise[0], hold_fall[0], steps
+    return hold_rise[0], hold_fall[-1], steps
 
 
 def main():
