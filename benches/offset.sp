@@ -28,14 +28,14 @@ rhold hold_src hold_en 50
 vclk clk_src 0 pulse(0 {vddd} 9.95n 50p 50p 3.95n 8n)
 rclk clk_src cmp_clk 50
 
-* slow differential ramp on the sampling nodes, at their 0.4 vdd common mode
+* slow differential ramp on the sampling nodes, at their 0.42 vdd common mode
 * The ramp runs from the first clock edge to the last one, so edge k sees
 * ramp_start + k*(ramp_stop - ramp_start)/25.
 .param ramp_start=-6m ramp_stop=6.5m
 .param t_ramp0=9.975n t_ramp1=209.975n
-vin_p in_p_src 0 pwl(0 {0.4*vdd+ramp_start/2} {t_ramp0} {0.4*vdd+ramp_start/2} {t_ramp1} {0.4*vdd+ramp_stop/2})
+vin_p in_p_src 0 pwl(0 {0.42*vdd+ramp_start/2} {t_ramp0} {0.42*vdd+ramp_start/2} {t_ramp1} {0.42*vdd+ramp_stop/2})
 rin_p in_p_src xdut.xsampler.s_p 50
-vin_n in_n_src 0 pwl(0 {0.4*vdd-ramp_start/2} {t_ramp0} {0.4*vdd-ramp_start/2} {t_ramp1} {0.4*vdd-ramp_stop/2})
+vin_n in_n_src 0 pwl(0 {0.42*vdd-ramp_start/2} {t_ramp0} {0.42*vdd-ramp_start/2} {t_ramp1} {0.42*vdd-ramp_stop/2})
 rin_n in_n_src xdut.xsampler.s_n 50
 
 xdut vdd vss vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp anp_signdet

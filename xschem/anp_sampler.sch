@@ -21,15 +21,15 @@ T {1.2 pF: well above the sampling node parasitics} 20 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 -600 0 0 {name=C2 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 0 {name=l3 sig_type=std_logic lab=rf_n}
 C {lab_pin.sym} 520 -570 0 0 {name=l4 sig_type=std_logic lab=s_n}
-T {bias at 0.4 vdd} 0 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R1 w=0.5e-6 l=147e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias at 0.42 vdd} 0 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=R1 w=0.5e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -350 0 0 {name=l6 sig_type=std_logic lab=s_p}
-T {75 k over 50 k: 30 k to 0.48 V, about 10 uA a side. At vdd/2 the hold switch has 2 k at slow} 20 -430 0 0 0.2 0.2 {}
+T {69 k over 50 k: 29 k to 0.5 V, 10 uA a side} 20 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 -380 0 0 {name=R2 w=0.5e-6 l=98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 -410 0 0 {name=l7 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 260 -350 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 520 -380 0 0 {name=R3 w=0.5e-6 l=147e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -380 0 0 {name=R3 w=0.5e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -410 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -350 0 0 {name=l10 sig_type=std_logic lab=s_n}
 C {sg13g2_pr/rppd.sym} 780 -380 0 0 {name=R4 w=0.5e-6 l=98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=l13 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l14 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 20 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {8 um: about 110 ohm at the LO peak, and both phases share little of the crossing} 40 -200 0 0 0.2 0.2 {}
+T {8 um: about 120 ohm at the LO peak. Both phases conduct near the crossing, which costs gain at fast} 40 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -150 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -180 0 0 {name=l17 sig_type=std_logic lab=d_n}
 C {lab_pin.sym} 240 -150 0 0 {name=l18 sig_type=std_logic lab=lo_p}
@@ -59,19 +59,19 @@ C {lab_pin.sym} 800 -120 0 0 {name=l27 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 800 -150 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {hold gates} 0 -30 0 0 0.3 0.3 {}
 T {equaliser, shorts the hold while hold_en is low} 1040 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 330 0 0 {name=M11 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 330 0 0 {name=M11 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 300 0 0 {name=l57 sig_type=std_logic lab=hold_p}
 C {lab_pin.sym} 1020 330 0 0 {name=l58 sig_type=std_logic lab=hold_en_b}
 C {lab_pin.sym} 1060 360 0 0 {name=l59 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 1060 330 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {clears the comparator's kickback within the first clock cycle of a step} 1060 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M5 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M5 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l29 sig_type=std_logic lab=hold_p}
 C {lab_pin.sym} -20 80 0 0 {name=l30 sig_type=std_logic lab=hold_en}
 C {lab_pin.sym} 20 110 0 0 {name=l31 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 20 80 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {NMOS alone, about 140 ohm at slow: at 0.4 vdd the gate has 0.65 V of drive} 40 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=M7 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS alone: 0.6 V of drive at slow, where a gate at vdd/2 had 2 k. 64 um has less drain area than a gate} 40 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=M7 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 50 0 0 {name=l37 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 500 80 0 0 {name=l38 sig_type=std_logic lab=hold_en}
 C {lab_pin.sym} 540 110 0 0 {name=l39 sig_type=std_logic lab=d_n}
