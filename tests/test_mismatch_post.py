@@ -82,6 +82,11 @@ def test_line_and_detector(tmp_path, quadrature):
     assert figures["detector_error_lsb"] == pytest.approx(1.5, abs=0.05)
     assert figures["precal_tone_db"] == pytest.approx(
         20 * math.log10(abs(offset + 16 * slope) / 0.1635), abs=0.1)
+    # A pure tone's peak is its amplitude, and codes 9 and 10 lie equally far from the zero
+    best = int(figures["peak_best_code"])
+    assert best in (9, 10)
+    assert figures["peak_best_db"] == pytest.approx(20 * math.log10(abs(offset + best * slope) / 0.1635), abs=0.1)
+    assert figures["peak_at_sar_db"] == pytest.approx(20 * math.log10(abs(offset + 9 * slope) / 0.1635), abs=0.1)
 
 
 def test_best_code_either_side(tmp_path):
@@ -94,6 +99,7 @@ def test_best_code_either_side(tmp_path):
         assert status == 0, text
         assert figures["best_code"] == best
         assert figures["code_error_lsb"] == 0
+        assert figures["peak_best_code"] == best
 
 
 def test_missing_and_garbled(tmp_path):

@@ -108,6 +108,18 @@ def main():
         if precal and not settled[args.codes // 2]:
             residual[args.codes // 2] = abs(lo_referred(time, wave, f_lo, *precal))
         best = int(np.argmin(residual))
+
+        # Peak of the idle waveform at the end of every settled code, the residual as specified
+        # The window holds whole LO cycles, so its mean, which the peak is taken from, is the DC level.
+        whole = math.floor(args.window * f_lo) / f_lo
+        peaks = np.array([txmeasure.peak_amplitude(time, wave["vout"], end - whole, end) for end in ends])
+        if precal and not settled[args.codes // 2]:
+            peaks[args.codes // 2] = txmeasure.peak_amplitude(time, wave["vout"], *precal)
+            settled_peaks = settled.copy()
+            settled_peaks[args.codes // 2] = True
+        else:
+            settled_peaks = settled
+        peak_best = int(np.argmin(np.where(settled_peaks, peaks, np.inf)))
         axis = slope / abs(slope)
         in_phase = (phasors * axis.conjugate()).real
         quadrature = (phasors * axis.conjugate()).imag
@@ -178,6 +190,10 @@ def main():
         "line_best_residual_db": db(offset + slope * line_best),
         "codes_settling": int(np.count_nonzero(~settled)),
         "sweep_at_sar_db": db(residual[sar_code]),
+        "peak_best_code": peak_best,
+        "peak_best_db": db(peaks[peak_best]),
+        "peak_at_sar_db": db(peaks[sar_code]),
+        "peak_at_sar_settled": int(settled_peaks[sar_code]),
         "best_settling": int(not settled[best]),
         "code_error_lsb": abs(sar_code - best),
         "line_code_error_lsb": abs(sar_code - line_best),
