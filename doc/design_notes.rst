@@ -59,8 +59,8 @@ Trim DAC half-unit
    half a unit, a quarter of an LSB, and the code would be truncated towards the wrong side.
 
 Hold common mode
-   Each hold capacitor has its own rppd divider to 0.6 V (anp_holdbias, 25 kohm a side), like the
-   sampling nodes. Without it the hold capacitors, isolated while hold_en is low, start from a
+   Each hold capacitor has its own rppd divider to 0.42 vdd (anp_holdbias, 29 kohm a side), like the
+   sampling nodes. It was 0.6 V before the sign detector repair below. Without it the hold capacitors, isolated while hold_en is low, start from a
    leakage level of 0.88 V and are still near 0.75 V at the first comparison, because the
    sampling nodes pull them down only through their own 25 kohm dividers. The comparator's
    offset was characterised at 0.6 V, and at 0.75 V it was large enough to flip a comparison with
@@ -78,13 +78,14 @@ Comparator timing
    because the hold capacitors settle with a time constant of about 1.4 to 3 ns.
 
 Hold switches and comparator latch
-   The sampler's hold switches are transmission gates, because a single NMOS at 0.6 V has only
-   about 0.2 V of overdrive. The StrongARM's outputs go through equal low-threshold inverters
+   The sampler's hold switches were transmission gates at 0.6 V, and are single NMOS devices at
+   0.42 vdd since the sign detector repair below. The StrongARM's outputs go through equal low-threshold inverters
    into a NOR set-reset latch. A NAND pair loaded the two outputs differently depending on its
    state, which gave a 5 mV systematic offset with hysteresis.
 
 Comparator input pair
-   The StrongARM input pair is 200 um/0.5 um (100 um2) with a narrow tail. A long-L pair was too
+   The StrongARM input pair is 200 um/0.5 um (100 um2). Its tail is 16 um wide (4 um before the
+   sign detector repair below). A long-L pair was too
    slow, and the higher gm/I cuts the share of latch mismatch that reaches the input.
 
 Trim DAC step
@@ -865,6 +866,121 @@ The null depth of the mismatch samples was not measured again: the tx bench with
 takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cut's worst was
 22.7 dB.
 
+Sign detector
+-------------
+
+The sampler couples rf_p and rf_n through 1.2 pF into sampling nodes biased at 0.42 vdd (0.5 V
+at typical) by rppd dividers of 69 and 50 kohm. Four NMOS commutating switches, whose gates are
+the LO tank nodes as in the quad, demodulate the residual LO onto the drain nodes d_p and d_n.
+64 um NMOS switches connect the drain nodes to the 2.05 pF hold capacitors while hold_en is high,
+and a 64 um NMOS equaliser shorts the two hold capacitors while it is low. anp_holdbias holds
+the hold common mode at the same 0.42 vdd. The StrongARM compares the hold difference on cmp_clk
+and its set-reset latch keeps cmp between comparisons.
+
+Sequence
+~~~~~~~~
+
+anp_cal keeps its ports and its SAR. Every SAR step is four clk cycles of 2 ns (8 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of the step
+     - hold_en, step 1
+     - hold_en, steps 2 to 5
+     - cmp_clk
+     - half
+   * - 1
+     - high
+     - low (hold equalised)
+     - low
+     - high
+   * - 2 and 3
+     - high
+     - high
+     - low
+     - high
+   * - 4
+     - high
+     - high
+     - high
+     - high
+
+hold_en comes from its own flop (connect), loaded with the decode of the next state like every
+other output. The hold is equalised through the settling and pre-calibration periods, so step 1
+needs no equalising cycle, and hold_en still rises at the start of step 1 and falls at the end
+of step 5. The calibration windows that the tx and mismatch measurements take from those two
+edges therefore stay where they were. After ready hold_en is low, so the hold capacitors are
+disconnected from the sampler and shorted to each other. cmp is taken on the clk edge that ends
+the fourth cycle, so the comparator must decide within 2 ns.
+
+Figures
+~~~~~~~
+
+From the schematic, ``signoff sim signoff/anknotchpulse.toml detector offset --corner C
+--samples 0`` for each corner. The detector bench drives two steps as anp_cal drives steps 2
+to 5, with a 5 mV tone at the primary in the first step only, and an LO of 0.294 V per side at
+every corner (the smallest of the three corners' VCO amplitudes in the model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Gain, hold over primary, 4 ns after the hold connects
+     - 0.580
+     - 0.615
+     - 0.389
+   * - Memory at the next step (%)
+     - 0.0004
+     - 1.69
+     - 0.00002
+   * - Hold response to a quadrature tone over the in-phase one
+     - -0.061
+     - -0.053
+     - -0.134
+   * - Comparator offset, nominal devices (mV)
+     - -0.019
+     - -0.017
+     - +0.021
+
+The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. OFFSET_SIGMA_LINE
+
+What remains of the memory at slow does not come from the hold. It has the sign of the previous
+step's input whatever the comparator decided, so it is not kickback, and it decays with the
+sampling nodes' 35 ns time constant (29 kohm and 1.2 pF). The fast corner loses gain because both
+commutating phases conduct near the LO crossing, where their gates sit at vdd and their sources
+at 0.55 V.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Hold memory at slow
+   The hold kept 31.7 % of a step at the next comparison at slow, with a gain of 0.45 (model
+   bench). The cause was the hold switches, not the LO-driven switches: an operating-point run of
+   the switches alone at slow gave 2.05 kohm for the 32/64 um transmission gate at vdd/2 against
+   147 ohm at tt, and 282 ohm for a commutating switch at the LO peak. Widening the commutating
+   switches twofold raised the gain at slow by 0.01 only. The sampling nodes and the hold now sit
+   at 0.42 vdd, where the 64 um NMOS hold switch alone has 215 ohm at slow (57 ohm at tt), and the
+   equaliser clears the hold in the first cycle of steps 2 to 5. Sampling nodes at vdd/3 gave more drive still, but both
+   commutating phases then conduct over much of the cycle and the gain fell to 0.30 at fast.
+
+Comparator decision time at slow
+   With 1 mV at its input the StrongARM took 2.0 ns to decide at slow at 0.54 V input common
+   mode, and 2.2 ns at 0.43 V, which is longer than the 2 ns cycle in which anp_cal reads cmp
+   (a run of the latch alone with 3 pF of hold through 50 ohm). The SR latch then held the
+   previous step's decision. The tail was widened from 4 to 16 um, which gives 1.6 ns at slow and
+   1.25 ns at tt. The detector bench's sign_ok row reads cmp 1.9 ns after the edge.
+
+Offset cancellation
+   No cancellation of the comparator's own offset was built. A second decision with the inputs
+   swapped needs a swap of the comparator's inputs from the logic, which is a new port of anp_cal
+   and anp_signdet, and a binary decision pair gives no average, so the SAR would have to run
+   twice and average its codes. A 0.76 mV offset sigma is 0.26 LSB of hold at tt and
+   0.41 LSB at fast, from the gains above and the model bench's LSB at the primary.
+
 Crossings
 ---------
 
@@ -1271,8 +1387,9 @@ Sampler load after ready
    disconnected, but the swing with no sampler at all has not been measured.
 
 Hold settling
-   The hold capacitors settle with a time constant of about 1.4 ns in the offset bench, and each
-   comparator clock edge kicks about 80 mV of common mode onto them. The 100 um2 input pair adds
+   Before the sign detector repair below, the hold capacitors settled with a time constant of
+   about 1.4 ns in the offset bench, and each comparator clock edge kicks about 80 mV of common
+   mode onto them. The 100 um2 input pair adds
    about 1.5 pF per side, so 2 pF of hold does not fully swamp it.
 
 Run times

@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=l13 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l14 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 20 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {8 um: about 120 ohm at the LO peak. Both phases conduct near the crossing, which costs gain at fast} 40 -200 0 0 0.2 0.2 {}
+T {8 um: 135 ohm at the LO peak at tt. Both phases conduct near the crossing, which costs gain at fast} 40 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -150 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -180 0 0 {name=l17 sig_type=std_logic lab=d_n}
 C {lab_pin.sym} 240 -150 0 0 {name=l18 sig_type=std_logic lab=lo_p}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 50 0 0 {name=l29 sig_type=std_logic lab=hold_p}
 C {lab_pin.sym} -20 80 0 0 {name=l30 sig_type=std_logic lab=hold_en}
 C {lab_pin.sym} 20 110 0 0 {name=l31 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 20 80 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {NMOS alone: 0.6 V of drive at slow, where a gate at vdd/2 had 2 k. 64 um has less drain area than a gate} 40 30 0 0 0.2 0.2 {}
+T {NMOS alone, 215 ohm at slow, where a gate at vdd/2 had 2 k. 64 um has less drain area than a gate} 40 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=M7 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 50 0 0 {name=l37 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 500 80 0 0 {name=l38 sig_type=std_logic lab=hold_en}
