@@ -870,7 +870,7 @@ Sign detector
 -------------
 
 The sampler couples rf_p and rf_n through 1.2 pF into sampling nodes biased at 0.42 vdd (0.5 V
-at typical) by rppd dividers of 69 and 50 kohm. Four NMOS commutating switches, whose gates are
+at typical) by rppd dividers of 69 and 50 kohm. Four 4 um NMOS commutating switches, whose gates are
 the LO tank nodes as in the quad, demodulate the residual LO onto the drain nodes d_p and d_n.
 64 um NMOS switches connect the drain nodes to the 2.05 pF hold capacitors while hold_en is high,
 and a 64 um NMOS equaliser shorts the two hold capacitors while it is low. anp_holdbias holds
@@ -930,21 +930,21 @@ every corner (the smallest of the three corners' VCO amplitudes in the model ben
      - slow
      - fast
    * - Gain, hold over primary, 4 ns after the hold connects
-     - 0.580
-     - 0.615
-     - 0.389
+     - 0.584
+     - 0.554
+     - 0.426
    * - Memory at the next step (%)
-     - 0.0004
-     - 1.69
-     - 0.00002
+     - 0.0035
+     - 3.82
+     - 0.0002
    * - Hold response to a quadrature tone over the in-phase one
-     - -0.061
-     - -0.053
-     - -0.134
+     - -0.009
+     - -0.006
+     - -0.054
    * - Comparator offset, nominal devices (mV)
-     - -0.019
+     - -0.018
      - -0.017
-     - +0.021
+     - +0.017
 
 The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. OFFSET_SIGMA_LINE
 
@@ -952,7 +952,13 @@ What remains of the memory at slow does not come from the hold. It has the sign 
 step's input whatever the comparator decided, so it is not kickback, and it decays with the
 sampling nodes' 35 ns time constant (29 kohm and 1.2 pF). The fast corner loses gain because both
 commutating phases conduct near the LO crossing, where their gates sit at vdd and their sources
-at 0.55 V.
+at 0.55 V. That overlap also shorts the primary through the sampling nodes at every crossing, even
+with the hold disconnected, so it loads the burst. With 8 um switches the tx bench's swing fell
+from 340.9 to 322.5 mVpp at tt and from 378.7 to 356 mVpp at slow against the design before the
+repair. With 4 um switches the sampler draws less current from a 100 mV tone at the primary than
+before the repair at every corner (0.193, 0.125 and 0.274 mA against 0.223, 0.132 and 0.330 mA
+at tt, slow and fast, a transient run of the sampler alone with the hold disconnected), and its
+LO gates draw about 40 % less.
 
 Design failures
 ~~~~~~~~~~~~~~~

@@ -36,23 +36,23 @@ C {sg13g2_pr/rppd.sym} 780 -380 0 0 {name=R4 w=0.5e-6 l=98e-6 model=rppd body=vs
 C {lab_pin.sym} 780 -410 0 0 {name=l11 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 780 -350 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {commutating switches, gates as the quad} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l13 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l14 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 20 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {8 um: 135 ohm at the LO peak at tt. Both phases conduct near the crossing, which costs gain at fast} 40 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -150 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um: about 270 ohm at the LO peak at tt. Both phases conduct near the crossing and short the primary there, so wider switches load it} 40 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -150 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -180 0 0 {name=l17 sig_type=std_logic lab=d_n}
 C {lab_pin.sym} 240 -150 0 0 {name=l18 sig_type=std_logic lab=lo_p}
 C {lab_pin.sym} 280 -120 0 0 {name=l19 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 280 -150 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -150 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -150 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -180 0 0 {name=l21 sig_type=std_logic lab=d_n}
 C {lab_pin.sym} 500 -150 0 0 {name=l22 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 540 -120 0 0 {name=l23 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 540 -150 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -150 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -150 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 0 {name=l25 sig_type=std_logic lab=d_p}
 C {lab_pin.sym} 760 -150 0 0 {name=l26 sig_type=std_logic lab=lo_n}
 C {lab_pin.sym} 800 -120 0 0 {name=l27 sig_type=std_logic lab=s_n}
