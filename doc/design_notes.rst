@@ -946,7 +946,63 @@ every corner (the smallest of the three corners' VCO amplitudes in the model ben
      - -0.017
      - +0.017
 
-The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. OFFSET_SIGMA_LINE
+The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. With 30 mismatch samples
+at tt its sigma is 0.914 mV (``signoff sim signoff/anknotchpulse.toml offset --corner tt
+--samples 30``), against 0.76 mV before the repair and the specification's 1 mV. That run had
+8 um commutating switches, which carry no current in the offset bench. The samples at slow and
+fast (row comparator_offset_corners) were not run here.
+
+The model bench at slow (``signoff sim signoff/anknotchpulse.toml model --corner slow --samples
+0``, 4 um switches) gives a detector gain of 0.656 against 0.451 before, a sensing angle of
+-0.04 degrees against 3.9, and a memory of 9.0 % against 31.7 %. Its detector run keeps hold_en
+high through both periods, so the hold is not equalised there and that memory is mostly the
+comparator's kickback.
+
+In the whole transmitter (tx bench, schematic with the extracted mixer and trim DAC), the
+repaired detector calibrates to the same codes as the design before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - cal_code
+     - 15
+     - 15
+     - 16
+     - 16
+   * - residual_lo_db (f_LO tone, dB)
+     - -45.44
+     - -45.40
+     - -45.39
+     - -45.41
+   * - residual_peak_db (idle peak, dB)
+     - -40.64
+     - -40.08
+     - -42.49
+     - -42.55
+   * - residual_precal_db (dB)
+     - -41.37
+     - -41.53
+     - -45.06
+     - -45.10
+   * - Null depth (dB)
+     - 28.24
+     - 27.81
+     - 23.87
+     - 24.40
+   * - Swing (mVpp)
+     - 340.9
+     - 339.7
+     - 378.7
+     - 379.0
+
+The runs are ``signoff sim signoff/anknotchpulse.toml tx --corner C --samples 0``, on this tree
+and on commit 4605884 for the columns before. The vtune search placed the LO at 0.683 and 0.694 V
+at tt, which moves the swing by about as much as the difference between the two.
 
 What remains of the memory at slow does not come from the hold. It has the sign of the previous
 step's input whatever the comparator decided, so it is not kickback, and it decays with the
@@ -1386,9 +1442,10 @@ Mixer headroom at slow
    0.08 V even between pulses.
 
 Sampler load after ready
-   With hold_en low the sampler still loads each side of the primary by about 73 fF and 1.46 kohm
-   at 5.3 GHz (an AC check with the LO frozen and one switch pair on), mostly the junction
-   capacitance of the transmission-gate hold switches seen through an on commutating switch. The
+   Before the sign detector repair, with hold_en low the sampler still loaded each side of the
+   primary by about 73 fF and 1.46 kohm at 5.3 GHz (an AC check with the LO frozen and one switch
+   pair on), mostly the junction capacitance of the transmission-gate hold switches seen through
+   an on commutating switch. The repair's load is compared in the sign detector section. The
    review bench measures 1.46 dB between the burst swing with the hold capacitors connected and
    disconnected, but the swing with no sampler at all has not been measured.
 
