@@ -74,8 +74,9 @@ Sign detector wiring
    +1.5, +17 and -12 mV).
 
 Comparator timing
-   The comparator fires in the last clock cycle of each SAR step, 6 ns after the code changes,
-   because the hold capacitors settle with a time constant of about 1.4 to 3 ns.
+   The comparator fires in the last clock cycle of each SAR step, 6 ns after the code changes.
+   In steps 2 to 5 the hold is equalised in the first cycle, so it has 4 ns to settle (see the
+   sign detector section).
 
 Hold switches and comparator latch
    The sampler's hold switches were transmission gates at 0.6 V, and are single NMOS devices at
@@ -1034,7 +1035,9 @@ Comparator decision time at slow
    mode, and 2.2 ns at 0.43 V, which is longer than the 2 ns cycle in which anp_cal reads cmp
    (a run of the latch alone with 3 pF of hold through 50 ohm). The SR latch then held the
    previous step's decision. The tail was widened from 4 to 16 um, which gives 1.6 ns at slow and
-   1.25 ns at tt. The detector bench's sign_ok row reads cmp 1.9 ns after the edge.
+   1.25 ns at tt. The detector bench's sign_ok row reads cmp 1.9 ns after the edge. The offset
+   sigma at tt rose from 0.76 to 0.914 mV in the same change, which also moved the input common
+   mode to 0.42 vdd, and the two causes were not separated.
 
 Offset cancellation
    No cancellation of the comparator's own offset was built. A second decision with the inputs
