@@ -1046,6 +1046,130 @@ Offset cancellation
    twice and average its codes. A 0.76 mV offset sigma is 0.26 LSB of hold at tt and
    0.41 LSB at fast, from the gains above and the model bench's LSB at the primary.
 
+Calibration in mismatch after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-sweep`` on this tree (``signoff sim benches/mismatch_sweep.toml mismatch_sweep
+--corner tt --samples 10 -j 3``, schematic with the extracted mixer and trim DAC, about 10 minutes
+of wall time per sample here) gives the table below from ``benches/post/sweep_table.py``. Every
+residual is the peak of the idle waveform at the load over the 163.5 mV pulse peak of the tx
+bench at typical. The mid-code and SAR residuals are the pre-calibration and check windows, and
+the best code is the settled code with the least peak over the last 0.8 ns of its 2 ns. The
+changed sampler changes the devices' mismatch draws, so these ten samples are not the ten of the
+earlier table (their zeros lie between codes 13.10 and 16.57).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - mid-code residual (dB)
+     - SAR code
+     - SAR residual (dB)
+     - best code
+     - best residual (dB)
+     - SAR over best (dB)
+     - sweep at SAR code (dB)
+     - result
+   * - 1
+     - -34.4
+     - 15
+     - -45.5
+     - 15
+     - -45.2
+     - -0.2
+     - -45.2
+     - hit
+   * - 2
+     - -42.6
+     - 16
+     - -42.7
+     - 16
+     - -42.6
+     - -0.1
+     - -42.6
+     - hit
+   * - 3
+     - -33.5
+     - 16
+     - -33.5
+     - 15
+     - -41.2
+     - +7.8
+     - -33.5
+     - miss
+   * - 4
+     - -31.6
+     - 14
+     - -39.4
+     - 14
+     - -39.0
+     - -0.4
+     - -39.0
+     - hit
+   * - 5
+     - -34.5
+     - 15
+     - -48.6
+     - 15
+     - -48.4
+     - -0.2
+     - -48.4
+     - hit
+   * - 6
+     - -38.3
+     - 16
+     - -39.2
+     - 17
+     - -42.3
+     - +3.1
+     - -38.3
+     - miss
+   * - 7
+     - -37.0
+     - 15
+     - -45.0
+     - 15
+     - -44.8
+     - -0.2
+     - -44.8
+     - hit
+   * - 8
+     - -28.4
+     - 14
+     - -40.7
+     - 14
+     - -40.4
+     - -0.3
+     - -40.4
+     - hit
+   * - 9
+     - -26.7
+     - 13
+     - -42.1
+     - 13
+     - -41.5
+     - -0.5
+     - -41.5
+     - hit
+   * - 10
+     - -38.9
+     - 16
+     - -39.5
+     - 16
+     - -38.9
+     - -0.6
+     - -38.9
+     - hit
+
+Eight samples end on the sweep's best code. The two misses are the comparator's own offset.
+In sample 3 the first comparison, at code 15.5 against a zero at 14.42, had +2.10 mV on the
+hold and decided "too low", so the code ended at 16 and the residual at -33.5 dB, 7.8 dB over
+the best. In sample 6 the zero at 16.57 lies 0.07 LSB from the rounding boundary, and the last
+comparison decided "too high" with -0.45 mV on the hold. The hold's own zero, from a fit of the
+five held differences, lies within -0.21 and +0.43 LSB of the load's in-phase zero in every
+sample, and the hold is equalised before every step, so what is left is the comparator. A
+residual within 1 dB of the best in every sample needs that offset cancelled.
+
 Crossings
 ---------
 
