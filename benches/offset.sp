@@ -55,7 +55,10 @@ let t_stop = t_edge0 + n_edges*period
 let t_avg0 = t_edge0 + period
 let t_avg1 = t_edge0 + (n_edges - 1)*period
 let flip_mv = 0
+let flip_ramp = 0
 let supply_ua = 0
+let coarse_start = -6e-3
+let coarse_step = 0.5e-3
 
 * run a coarse pass at 0.5 mV a cycle, then a fine one at 0.05 mV around its flip
 let pass = 0
@@ -84,6 +87,7 @@ while pass < 2
     echo "pass $&pass edge $&k: vin_mv $&vin_k decision $&dec"
     if found = 0 & dec_last = 0 & dec = 1
       let flip_mv = 1e3*(vin_last + vin_k)/2
+      let flip_ramp = coarse_start + (k - 0.5)*coarse_step
       let found = 1
     end
     let dec_last = dec
@@ -98,8 +102,10 @@ while pass < 2
   if pass = 0
     meas tran i_avg avg i(vvddd) from=$&t_avg0 to=$&t_avg1
     let supply_ua = -1e6*i_avg
-    let fine_start = flip_mv*1e-3 - 0.625e-3
-    let fine_stop = flip_mv*1e-3 + 0.625e-3
+    * Centre the fine ramp on the ramp value that flipped, not on the hold. Kickback can hold
+    * the hold a few tenths of a mV off the ramp, which would push the flip out of a narrow window.
+    let fine_start = flip_ramp - 0.625e-3
+    let fine_stop = flip_ramp + 0.625e-3
     alterparam ramp_start = $&fine_start
     alterparam ramp_stop = $&fine_stop
     reset

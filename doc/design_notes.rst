@@ -950,14 +950,45 @@ every corner (the smallest of the three corners' VCO amplitudes in the model ben
 The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. With 30 mismatch samples
 at tt its sigma is 0.914 mV (``signoff sim signoff/anknotchpulse.toml offset --corner tt
 --samples 30``), against 0.76 mV before the repair and the specification's 1 mV. That run had
-8 um commutating switches, which carry no current in the offset bench. The samples at slow and
-fast (row comparator_offset_corners) were not run here.
+8 um commutating switches, which carry no current in the offset bench.
 
-The model bench at slow (``signoff sim signoff/anknotchpulse.toml model --corner slow --samples
-0``, 4 um switches) gives a detector gain of 0.656 against 0.451 before, a sensing angle of
--0.04 degrees against 3.9, and a memory of 9.0 % against 31.7 %. Its detector run keeps hold_en
-high through both periods, so the hold is not equalised there and that memory is mostly the
-comparator's kickback.
+At slow and fast, 5 of 60 samples gave no value on the first run of the bench: in its fine pass
+every decision had one sign, because the hold sat up to 0.8 mV below the ramp (kickback charge
+left on it) and the fine ramp of plus and minus 0.625 mV was centred on the hold's flip value.
+The fine ramp is now centred on the ramp value that flipped.
+
+The model bench (``signoff sim signoff/anknotchpulse.toml model --corner C --samples 0``, 4 um
+switches) gives the figures below, beside those of the design before the repair in the model
+section. Its detector run keeps hold_en high through both periods, so the hold is not equalised
+there, and its memory at slow is mostly the comparator's kickback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Detector gain, after (before)
+     - 0.650 (0.686)
+     - 0.656 (0.451)
+     - 0.539 (0.606)
+   * - Sensing angle in degrees, after (before)
+     - -1.0 (-0.9)
+     - -0.04 (3.9)
+     - 3.0 (2.3)
+   * - Hold memory in %, after (before)
+     - 0.65 (0.54)
+     - 9.0 (31.7)
+     - 0.028 (0.005)
+   * - Null error against the transistors (dB)
+     - 2.17 (0.42)
+     - 2.76 (2.45)
+     - 0.37 (0.84)
+
+The null error at tt rose to 2.17 dB, within the 3 dB of the specification. The model run of
+the design before the repair was not repeated on this tree, so how much of that rise is the
+sampler's changed load has not been separated.
 
 In the whole transmitter (tx bench, schematic with the extracted mixer and trim DAC), the
 repaired detector calibrates to the same codes as the design before it:
