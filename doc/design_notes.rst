@@ -955,7 +955,13 @@ at tt its sigma is 0.914 mV (``signoff sim signoff/anknotchpulse.toml offset --c
 At slow and fast, 5 of 60 samples gave no value on the first run of the bench: in its fine pass
 every decision had one sign, because the hold sat up to 0.8 mV below the ramp (kickback charge
 left on it) and the fine ramp of plus and minus 0.625 mV was centred on the hold's flip value.
-The fine ramp is now centred on the ramp value that flipped.
+The fine ramp is now centred on the ramp value that flipped. With that bench, 30 samples give a
+sigma of 0.584 mV at slow and 2.07 mV at fast (``signoff sim signoff/anknotchpulse.toml offset
+--corner slow,fast --samples 30``), so the row comparator_offset_corners misses at fast. The
+fast samples spread from -3.75 to +3.84 mV. The tt samples were not repeated with the corrected
+bench. The design before the repair (commit 4605884, its own offset bench) gives 1.09 mV at
+fast from -2.04 to +2.09 mV, so the offset at fast missed 1 mV before the repair, and the repair
+(the wider tail or the 0.55 V input common mode at fast, not separated) roughly doubled it.
 
 The model bench (``signoff sim signoff/anknotchpulse.toml model --corner C --samples 0``, 4 um
 switches) gives the figures below, beside those of the design before the repair in the model
