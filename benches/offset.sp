@@ -28,14 +28,14 @@ rhold hold_src hold_en 50
 vclk clk_src 0 pulse(0 {vddd} 9.95n 50p 50p 3.95n 8n)
 rclk clk_src cmp_clk 50
 
-* slow differential ramp on the sampling nodes, 0.6 V common mode
+* slow differential ramp on the sampling nodes, at their 0.42 vdd common mode
 * The ramp runs from the first clock edge to the last one, so edge k sees
 * ramp_start + k*(ramp_stop - ramp_start)/25.
 .param ramp_start=-6m ramp_stop=6.5m
 .param t_ramp0=9.975n t_ramp1=209.975n
-vin_p in_p_src 0 pwl(0 {0.6+ramp_start/2} {t_ramp0} {0.6+ramp_start/2} {t_ramp1} {0.6+ramp_stop/2})
+vin_p in_p_src 0 pwl(0 {0.42*vdd+ramp_start/2} {t_ramp0} {0.42*vdd+ramp_start/2} {t_ramp1} {0.42*vdd+ramp_stop/2})
 rin_p in_p_src xdut.xsampler.s_p 50
-vin_n in_n_src 0 pwl(0 {0.6-ramp_start/2} {t_ramp0} {0.6-ramp_start/2} {t_ramp1} {0.6-ramp_stop/2})
+vin_n in_n_src 0 pwl(0 {0.42*vdd-ramp_start/2} {t_ramp0} {0.42*vdd-ramp_start/2} {t_ramp1} {0.42*vdd-ramp_stop/2})
 rin_n in_n_src xdut.xsampler.s_n 50
 
 xdut vdd vss vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp anp_signdet
@@ -55,7 +55,10 @@ let t_stop = t_edge0 + n_edges*period
 let t_avg0 = t_edge0 + period
 let t_avg1 = t_edge0 + (n_edges - 1)*period
 let flip_mv = 0
+let flip_ramp = 0
 let supply_ua = 0
+let coarse_start = -6e-3
+let coarse_step = 0.5e-3
 
 * run a coarse pass at 0.5 mV a cycle, then a fine one at 0.05 mV around its flip
 let pass = 0
@@ -84,6 +87,7 @@ while pass < 2
     echo "pass $&pass edge $&k: vin_mv $&vin_k decision $&dec"
     if found = 0 & dec_last = 0 & dec = 1
       let flip_mv = 1e3*(vin_last + vin_k)/2
+      let flip_ramp = coarse_start + (k - 0.5)*coarse_step
       let found = 1
     end
     let dec_last = dec
@@ -98,8 +102,10 @@ while pass < 2
   if pass = 0
     meas tran i_avg avg i(vvddd) from=$&t_avg0 to=$&t_avg1
     let supply_ua = -1e6*i_avg
-    let fine_start = flip_mv*1e-3 - 0.625e-3
-    let fine_stop = flip_mv*1e-3 + 0.625e-3
+    * Centre the fine ramp on the ramp value that flipped, not on the hold. Kickback can hold
+    * the hold a few tenths of a mV off the ramp, which would push the flip out of a narrow window.
+    let fine_start = flip_ramp - 0.625e-3
+    let fine_stop = flip_ramp + 0.625e-3
     alterparam ramp_start = $&fine_start
     alterparam ramp_stop = $&fine_stop
     reset

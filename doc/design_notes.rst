@@ -59,8 +59,8 @@ Trim DAC half-unit
    half a unit, a quarter of an LSB, and the code would be truncated towards the wrong side.
 
 Hold common mode
-   Each hold capacitor has its own rppd divider to 0.6 V (anp_holdbias, 25 kohm a side), like the
-   sampling nodes. Without it the hold capacitors, isolated while hold_en is low, start from a
+   Each hold capacitor has its own rppd divider to 0.42 vdd (anp_holdbias, 29 kohm a side), like the
+   sampling nodes. It was 0.6 V before the sign detector repair below. Without it the hold capacitors, isolated while hold_en is low, start from a
    leakage level of 0.88 V and are still near 0.75 V at the first comparison, because the
    sampling nodes pull them down only through their own 25 kohm dividers. The comparator's
    offset was characterised at 0.6 V, and at 0.75 V it was large enough to flip a comparison with
@@ -74,17 +74,19 @@ Sign detector wiring
    +1.5, +17 and -12 mV).
 
 Comparator timing
-   The comparator fires in the last clock cycle of each SAR step, 6 ns after the code changes,
-   because the hold capacitors settle with a time constant of about 1.4 to 3 ns.
+   The comparator fires in the last clock cycle of each SAR step, 6 ns after the code changes.
+   In steps 2 to 5 the hold is equalised in the first cycle, so it has 4 ns to settle (see the
+   sign detector section).
 
 Hold switches and comparator latch
-   The sampler's hold switches are transmission gates, because a single NMOS at 0.6 V has only
-   about 0.2 V of overdrive. The StrongARM's outputs go through equal low-threshold inverters
+   The sampler's hold switches were transmission gates at 0.6 V, and are single NMOS devices at
+   0.42 vdd since the sign detector repair below. The StrongARM's outputs go through equal low-threshold inverters
    into a NOR set-reset latch. A NAND pair loaded the two outputs differently depending on its
    state, which gave a 5 mV systematic offset with hysteresis.
 
 Comparator input pair
-   The StrongARM input pair is 200 um/0.5 um (100 um2) with a narrow tail. A long-L pair was too
+   The StrongARM input pair is 200 um/0.5 um (100 um2). Its tail is 16 um wide (4 um before the
+   sign detector repair below). A long-L pair was too
    slow, and the higher gm/I cuts the share of latch mismatch that reaches the input.
 
 Trim DAC step
@@ -1207,6 +1209,346 @@ The null depth of the mismatch samples was not measured again: the tx bench with
 takes about 10 tx runs of CPU, which did not fit beside the sweeps. The first cut's worst was
 22.7 dB.
 
+Sign detector
+-------------
+
+The sampler couples rf_p and rf_n through 1.2 pF into sampling nodes biased at 0.42 vdd (0.5 V
+at typical) by rppd dividers of 69 and 50 kohm. Four 4 um NMOS commutating switches, whose gates are
+the LO tank nodes as in the quad, demodulate the residual LO onto the drain nodes d_p and d_n.
+64 um NMOS switches connect the drain nodes to the 2.05 pF hold capacitors while hold_en is high,
+and a 64 um NMOS equaliser shorts the two hold capacitors while it is low. anp_holdbias holds
+the hold common mode at the same 0.42 vdd. The StrongARM compares the hold difference on cmp_clk
+and its set-reset latch keeps cmp between comparisons.
+
+Sequence
+~~~~~~~~
+
+anp_cal keeps its ports and its SAR. Every SAR step is four clk cycles of 2 ns (8 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of the step
+     - hold_en, step 1
+     - hold_en, steps 2 to 5
+     - cmp_clk
+     - half
+   * - 1
+     - high
+     - low (hold equalised)
+     - low
+     - high
+   * - 2 and 3
+     - high
+     - high
+     - low
+     - high
+   * - 4
+     - high
+     - high
+     - high
+     - high
+
+hold_en comes from its own flop (connect), loaded with the decode of the next state like every
+other output. The hold is equalised through the settling and pre-calibration periods, so step 1
+needs no equalising cycle, and hold_en still rises at the start of step 1 and falls at the end
+of step 5. The calibration windows that the tx and mismatch measurements take from those two
+edges therefore stay where they were. After ready hold_en is low, so the hold capacitors are
+disconnected from the sampler and shorted to each other. cmp is taken on the clk edge that ends
+the fourth cycle, so the comparator must decide within 2 ns.
+
+Figures
+~~~~~~~
+
+From the schematic, ``signoff sim signoff/anknotchpulse.toml detector offset --corner C
+--samples 0`` for each corner. The detector bench drives two steps as anp_cal drives steps 2
+to 5, with a 5 mV tone at the primary in the first step only, and an LO of 0.294 V per side at
+every corner (the smallest of the three corners' VCO amplitudes in the model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Gain, hold over primary, 4 ns after the hold connects
+     - 0.584
+     - 0.554
+     - 0.426
+   * - Memory at the next step (%)
+     - 0.0035
+     - 3.82
+     - 0.0002
+   * - Hold response to a quadrature tone over the in-phase one
+     - -0.009
+     - -0.006
+     - -0.054
+   * - Comparator offset, nominal devices (mV)
+     - -0.018
+     - -0.017
+     - +0.017
+
+The offset bench feeds its ramp at 0.42 vdd, the sampling nodes' bias. With 30 mismatch samples
+at tt its sigma is 0.914 mV (``signoff sim signoff/anknotchpulse.toml offset --corner tt
+--samples 30``), against 0.76 mV before the repair and the specification's 1 mV. That run had
+8 um commutating switches, which carry no current in the offset bench.
+
+At slow and fast, 5 of 60 samples gave no value on the first run of the bench: in its fine pass
+every decision had one sign, because the hold sat up to 0.8 mV below the ramp (kickback charge
+left on it) and the fine ramp of plus and minus 0.625 mV was centred on the hold's flip value.
+The fine ramp is now centred on the ramp value that flipped. With that bench, 30 samples give a
+sigma of 0.584 mV at slow and 2.07 mV at fast (``signoff sim signoff/anknotchpulse.toml offset
+--corner slow,fast --samples 30``), so the row comparator_offset_corners misses at fast. The
+fast samples spread from -3.75 to +3.84 mV. The tt samples were not repeated with the corrected
+bench. The design before the repair (commit 4605884, its own offset bench) gives 1.09 mV at
+fast from -2.04 to +2.09 mV, so the offset at fast missed 1 mV before the repair, and the repair
+(the wider tail or the 0.55 V input common mode at fast, not separated) roughly doubled it.
+
+The model bench (``signoff sim signoff/anknotchpulse.toml model --corner C --samples 0``, 4 um
+switches) gives the figures below, beside those of the design before the repair in the model
+section. Its detector run keeps hold_en high through both periods, so the hold is not equalised
+there, and its memory at slow is mostly the comparator's kickback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Detector gain, after (before)
+     - 0.650 (0.686)
+     - 0.656 (0.451)
+     - 0.539 (0.606)
+   * - Sensing angle in degrees, after (before)
+     - -1.0 (-0.9)
+     - -0.04 (3.9)
+     - 3.0 (2.3)
+   * - Hold memory in %, after (before)
+     - 0.65 (0.54)
+     - 9.0 (31.7)
+     - 0.028 (0.005)
+   * - Null error against the transistors (dB)
+     - 2.17 (0.42)
+     - 2.76 (2.45)
+     - 0.37 (0.84)
+
+The null error at tt rose to 2.17 dB, within the 3 dB of the specification. The model run of
+the design before the repair was not repeated on this tree, so how much of that rise is the
+sampler's changed load has not been separated.
+
+In the whole transmitter (tx bench, schematic with the extracted mixer and trim DAC), the
+repaired detector calibrates to the same codes as the design before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - cal_code
+     - 15
+     - 15
+     - 16
+     - 16
+   * - residual_lo_db (f_LO tone, dB)
+     - -45.44
+     - -45.40
+     - -45.39
+     - -45.41
+   * - residual_peak_db (idle peak, dB)
+     - -40.64
+     - -40.08
+     - -42.49
+     - -42.55
+   * - residual_precal_db (dB)
+     - -41.37
+     - -41.53
+     - -45.06
+     - -45.10
+   * - Null depth (dB)
+     - 28.24
+     - 27.81
+     - 23.87
+     - 24.40
+   * - Swing (mVpp)
+     - 340.9
+     - 339.7
+     - 378.7
+     - 379.0
+
+The runs are ``signoff sim signoff/anknotchpulse.toml tx --corner C --samples 0``, on this tree
+and on commit 4605884 for the columns before. The vtune search placed the LO at 0.683 and 0.694 V
+at tt, which moves the swing by about as much as the difference between the two.
+
+What remains of the memory at slow does not come from the hold. It has the sign of the previous
+step's input whatever the comparator decided, so it is not kickback, and it decays with the
+sampling nodes' 35 ns time constant (29 kohm and 1.2 pF). The fast corner loses gain because both
+commutating phases conduct near the LO crossing, where their gates sit at vdd and their sources
+at 0.55 V. That overlap also shorts the primary through the sampling nodes at every crossing, even
+with the hold disconnected, so it loads the burst. With 8 um switches the tx bench's swing fell
+from 340.9 to 322.5 mVpp at tt and from 378.7 to 356 mVpp at slow against the design before the
+repair. With 4 um switches the sampler draws less current from a 100 mV tone at the primary than
+before the repair at every corner (0.193, 0.125 and 0.274 mA against 0.223, 0.132 and 0.330 mA
+at tt, slow and fast, a transient run of the sampler alone with the hold disconnected), and its
+LO gates draw about 40 % less.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Hold memory at slow
+   The hold kept 31.7 % of a step at the next comparison at slow, with a gain of 0.45 (model
+   bench). The cause was the hold switches, not the LO-driven switches: an operating-point run of
+   the switches alone at slow gave 2.05 kohm for the 32/64 um transmission gate at vdd/2 against
+   147 ohm at tt, and 282 ohm for a commutating switch at the LO peak. Widening the commutating
+   switches twofold raised the gain at slow by 0.01 only. The sampling nodes and the hold now sit
+   at 0.42 vdd, where the 64 um NMOS hold switch alone has 215 ohm at slow (57 ohm at tt), and the
+   equaliser clears the hold in the first cycle of steps 2 to 5. Sampling nodes at vdd/3 gave more drive still, but both
+   commutating phases then conduct over much of the cycle and the gain fell to 0.30 at fast.
+
+Comparator decision time at slow
+   With 1 mV at its input the StrongARM took 2.0 ns to decide at slow at 0.54 V input common
+   mode, and 2.2 ns at 0.43 V, which is longer than the 2 ns cycle in which anp_cal reads cmp
+   (a run of the latch alone with 3 pF of hold through 50 ohm). The SR latch then held the
+   previous step's decision. The tail was widened from 4 to 16 um, which gives 1.6 ns at slow and
+   1.25 ns at tt. The detector bench's sign_ok row reads cmp 1.9 ns after the edge. The offset
+   sigma at tt rose from 0.76 to 0.914 mV in the same change, which also moved the input common
+   mode to 0.42 vdd, and the two causes were not separated.
+
+Offset cancellation
+   No cancellation of the comparator's own offset was built. A second decision with the inputs
+   swapped needs a swap of the comparator's inputs from the logic, which is a new port of anp_cal
+   and anp_signdet, and a binary decision pair gives no average, so the SAR would have to run
+   twice and average its codes. A 0.76 mV offset sigma is 0.26 LSB of hold at tt and
+   0.41 LSB at fast, from the gains above and the model bench's LSB at the primary.
+
+Calibration in mismatch after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-sweep`` on this tree (``signoff sim benches/mismatch_sweep.toml mismatch_sweep
+--corner tt --samples 10 -j 3``, schematic with the extracted mixer and trim DAC, about 10 minutes
+of wall time per sample here) gives the table below from ``benches/post/sweep_table.py``. Every
+residual is the peak of the idle waveform at the load over the 163.5 mV pulse peak of the tx
+bench at typical. The mid-code and SAR residuals are the pre-calibration and check windows, and
+the best code is the settled code with the least peak over the last 0.8 ns of its 2 ns. The
+changed sampler changes the devices' mismatch draws, so these ten samples are not the ten of the
+earlier table (their zeros lie between codes 13.10 and 16.57).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - mid-code residual (dB)
+     - SAR code
+     - SAR residual (dB)
+     - best code
+     - best residual (dB)
+     - SAR over best (dB)
+     - sweep at SAR code (dB)
+     - result
+   * - 1
+     - -34.4
+     - 15
+     - -45.5
+     - 15
+     - -45.2
+     - -0.2
+     - -45.2
+     - hit
+   * - 2
+     - -42.6
+     - 16
+     - -42.7
+     - 16
+     - -42.6
+     - -0.1
+     - -42.6
+     - hit
+   * - 3
+     - -33.5
+     - 16
+     - -33.5
+     - 15
+     - -41.2
+     - +7.8
+     - -33.5
+     - miss
+   * - 4
+     - -31.6
+     - 14
+     - -39.4
+     - 14
+     - -39.0
+     - -0.4
+     - -39.0
+     - hit
+   * - 5
+     - -34.5
+     - 15
+     - -48.6
+     - 15
+     - -48.4
+     - -0.2
+     - -48.4
+     - hit
+   * - 6
+     - -38.3
+     - 16
+     - -39.2
+     - 17
+     - -42.3
+     - +3.1
+     - -38.3
+     - miss
+   * - 7
+     - -37.0
+     - 15
+     - -45.0
+     - 15
+     - -44.8
+     - -0.2
+     - -44.8
+     - hit
+   * - 8
+     - -28.4
+     - 14
+     - -40.7
+     - 14
+     - -40.4
+     - -0.3
+     - -40.4
+     - hit
+   * - 9
+     - -26.7
+     - 13
+     - -42.1
+     - 13
+     - -41.5
+     - -0.5
+     - -41.5
+     - hit
+   * - 10
+     - -38.9
+     - 16
+     - -39.5
+     - 16
+     - -38.9
+     - -0.6
+     - -38.9
+     - hit
+
+Eight samples end on the sweep's best code. The two misses are the comparator's own offset.
+In sample 3 the first comparison, at code 15.5 against a zero at 14.42, had +2.10 mV on the
+hold and decided "too low", so the code ended at 16 and the residual at -33.5 dB, 7.8 dB over
+the best. In sample 6 the zero at 16.57 lies 0.07 LSB from the rounding boundary, and the last
+comparison decided "too high" with -0.45 mV on the hold. The hold's own zero, from a fit of the
+five held differences, lies within -0.21 and +0.43 LSB of the load's in-phase zero in every
+sample, and the hold is equalised before every step, so what is left is the comparator. A
+residual within 1 dB of the best in every sample needs that offset cancelled.
+
 Crossings
 ---------
 
@@ -1666,15 +2008,17 @@ Mixer headroom at slow
    0.08 V even between pulses.
 
 Sampler load after ready
-   With hold_en low the sampler still loads each side of the primary by about 73 fF and 1.46 kohm
-   at 5.3 GHz (an AC check with the LO frozen and one switch pair on), mostly the junction
-   capacitance of the transmission-gate hold switches seen through an on commutating switch. The
+   Before the sign detector repair, with hold_en low the sampler still loaded each side of the
+   primary by about 73 fF and 1.46 kohm at 5.3 GHz (an AC check with the LO frozen and one switch
+   pair on), mostly the junction capacitance of the transmission-gate hold switches seen through
+   an on commutating switch. The repair's load is compared in the sign detector section. The
    review bench measures 1.46 dB between the burst swing with the hold capacitors connected and
    disconnected, but the swing with no sampler at all has not been measured.
 
 Hold settling
-   The hold capacitors settle with a time constant of about 1.4 ns in the offset bench, and each
-   comparator clock edge kicks about 80 mV of common mode onto them. The 100 um2 input pair adds
+   Before the sign detector repair below, the hold capacitors settled with a time constant of
+   about 1.4 ns in the offset bench, and each comparator clock edge kicks about 80 mV of common
+   mode onto them. The 100 um2 input pair adds
    about 1.5 pF per side, so 2 pF of hold does not fully swamp it.
 
 Run times

@@ -37,8 +37,9 @@ def calibration_steps(time, wave, threshold):
     hold_fall = txmeasure.crossings(time, wave["hold_en"], threshold, rising=False)
     fire = txmeasure.crossings(time, wave["cmp_clk"], threshold, rising=True)
     taken = txmeasure.crossings(time, wave["cmp_clk"], threshold, rising=False)
-    if hold_rise.size != 1 or hold_fall.size != 1 or fire.size != 5 or taken.size != 5:
-        raise txmeasure.MeasureError(f"expected one hold pulse and five comparator edges, found "
+    # hold_en falls for the equalising cycle at the start of steps 2 to 5, so it rises five times
+    if hold_rise.size != 5 or hold_fall.size != 5 or fire.size != 5 or taken.size != 5:
+        raise txmeasure.MeasureError(f"expected five hold pulses and five comparator edges, found "
                                      f"{hold_rise.size}, {hold_fall.size} and {fire.size}")
     steps = []
     # The logic takes cmp on the clock edge that ends the comparator's cycle.
@@ -47,7 +48,7 @@ def calibration_steps(time, wave, threshold):
         held = float(txmeasure.sample_at(time, wave["hold_diff"], edge - 0.02e-9))
         decision = int(txmeasure.sample_at(time, wave["cmp"], end - 0.05e-9) > threshold)
         steps.append((edge, code, held, decision))
-    return hold_rise[0], hold_fall[0], steps
+    return hold_rise[0], hold_fall[-1], steps
 
 
 def main():
@@ -108,9 +109,17 @@ def main():
             residual[args.codes // 2] = abs(lo_referred(time, wave, f_lo, *precal))
         tone_best = int(np.argmin(residual))
 
-        # Best code by the residual's own measure, the idle peak, among the codes that settled
-        peaks = np.array([txmeasure.peak_amplitude(time, wave["vout"], end - args.window, end) for end in ends])
-        best = int(np.argmin(np.where(settled, peaks, np.inf)))
+        # Peak of the idle waveform at the end of every settled code, the residual as specified
+        # The window holds whole LO cycles, so its mean, which the peak is taken from, is the DC level.
+        whole = math.floor(args.window * f_lo) / f_lo
+        peaks = np.array([txmeasure.peak_amplitude(time, wave["vout"], end - whole, end) for end in ends])
+        if precal and not settled[args.codes // 2]:
+            peaks[args.codes // 2] = txmeasure.peak_amplitude(time, wave["vout"], *precal)
+            settled_peaks = settled.copy()
+            settled_peaks[args.codes // 2] = True
+        else:
+            settled_peaks = settled
+        best = int(np.argmin(np.where(settled_peaks, peaks, np.inf)))
         axis = slope / abs(slope)
         in_phase = (phasors * axis.conjugate()).real
         quadrature = (phasors * axis.conjugate()).imag
@@ -185,6 +194,10 @@ def main():
         "codes_settling": int(np.count_nonzero(~settled)),
         "sweep_at_sar_db": db(peaks[sar_code]),
         "sweep_tone_at_sar_db": db(residual[sar_code]),
+        "peak_best_code": best,
+        "peak_best_db": db(peaks[best]),
+        "peak_at_sar_db": db(peaks[sar_code]),
+        "peak_at_sar_settled": int(settled_peaks[sar_code]),
         "tone_best_settling": int(not settled[tone_best]),
         "code_error_lsb": abs(sar_code - best),
         "tone_code_error_lsb": abs(sar_code - tone_best),
