@@ -246,7 +246,8 @@ wrdata network_ac.txt zprim_re zprim_im zout_re zout_im
 # Detector: a tone at the primary in phase, then in quadrature, with the LO of the VCO's amplitude
 # The hold connects at 0.5 ns and the comparator fires 6 ns into each 8 ns period, as in a SAR
 # step. The tone is cancelled after 45 LO cycles (8.49 ns, the period's end) by a second source
-# in series, so the held value at the next comparison is the hold's memory of it.
+# in series, so the held value at the next comparison is the hold's memory of it. As anp_cal
+# does, hold_en falls for the first 2 ns of the second step, which equalises the hold.
 set lo_amplitude [figure $tuning lo_amplitude_v]
 write_file $dir/detector.sp "model sign detector
 $header_lines
@@ -261,7 +262,7 @@ vrfp_off rfp_src 0 sin(0 {tone/2} $target_hz {45/$target_hz} 0 {phase + 180})
 vrfn_off rfn_src 0 sin(0 {-tone/2} $target_hz {45/$target_hz} 0 {phase + 180})
 rrfp rfp_tone rf_p 50
 rrfn rfn_tone rf_n 50
-vhold hold_src 0 pwl(0 0 0.5n 0 0.55n {vddd})
+vhold hold_src 0 pwl(0 0 0.5n 0 0.55n {vddd} 8.5n {vddd} 8.55n 0 10.5n 0 10.55n {vddd})
 rhold hold_src hold_en 50
 vcmpclk cmp_src 0 pulse(0 {vddd} 6.5n 50p 50p 1.95n 8n)
 rcmpclk cmp_src cmp_clk 50
