@@ -545,9 +545,11 @@ wrdata mismatch_mixer_$sample.txt vlo vprim
     lappend mismatch_waves $dir/mismatch_mixer_$sample.txt
 
     # Comparator offset: a ramp at the sampling nodes with the LO frozen and the hold connected
+    # The ramp sits at the sampler's 0.42 vdd common mode and spans about three times the
+    # largest offset sigma seen at any corner, in 0.74 mV steps.
     write_file $dir/mismatch_offset_$sample.sp "model mismatch sample $sample: comparator offset
 $sample_lines
-.param ramp_start=-6m ramp_stop=6.5m
+.param ramp_start=-9m ramp_stop=9.5m
 vlo_p lo_p_src 0 {vdd+0.3}
 rlo_p lo_p_src lo_p 50
 vlo_n lo_n_src 0 {vdd-0.3}
@@ -560,9 +562,9 @@ vhold hold_src 0 pwl(0 0 1n 0 1.05n {vddd})
 rhold hold_src hold_en 50
 vclk clk_src 0 pulse(0 {vddd} 9.95n 50p 50p 3.95n 8n)
 rclk clk_src cmp_clk 50
-vin_p in_p_src 0 pwl(0 {0.6+ramp_start/2} 9.975n {0.6+ramp_start/2} 209.975n {0.6+ramp_stop/2})
+vin_p in_p_src 0 pwl(0 {0.42*vdd+ramp_start/2} 9.975n {0.42*vdd+ramp_start/2} 209.975n {0.42*vdd+ramp_stop/2})
 rin_p in_p_src xsd.xsampler.s_p 50
-vin_n in_n_src 0 pwl(0 {0.6-ramp_start/2} 9.975n {0.6-ramp_start/2} 209.975n {0.6-ramp_stop/2})
+vin_n in_n_src 0 pwl(0 {0.42*vdd-ramp_start/2} 9.975n {0.42*vdd-ramp_start/2} 209.975n {0.42*vdd-ramp_stop/2})
 rin_n in_n_src xsd.xsampler.s_n 50
 xsd vdd 0 vddd rf_p rf_n lo_p lo_n hold_en cmp_clk cmp anp_signdet
 xload_p cmp_load cmp vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -377,3 +377,153 @@ null depth at slow still meets its row (see the README). The sensing angle at 5.
 from the two injections within 0.6 % at each frequency, which checks the method. The generator's LF peak sits above the
 500 MHz design point because its lobes were shortened to fit the slow corner's longer delays.
 Both are on the pending list.
+
+Review of the drawn and modelled transmitter
+--------------------------------------------
+
+The landed transmitter was read again with its clean-clone CI run, its waveforms and an
+independent FFT of them, and sixteen findings were reported (S1 to S16). The figures in the last
+column come from runs of the repaired tree (``signoff sim signoff/anknotchpulse.toml BENCH
+--corner C --samples 0``) with the extracted mixer and DAC and the other blocks as schematics,
+unless the line names another run. The CI run's own figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - S1
+     - At slow the shaper's push device is at the edge of saturation, push and pull differ by
+       20 uA, the hold sits 82 mV under its reference with 2.84 dB of DC loop gain, and the same
+       level leaves the mixer's tail 65 mV out of saturation.
+     - costs margin at slow
+     - Open. It goes with the generator's redesign, which gives the generator's hold and the
+       mixer's gates levels of their own, with a row on the hold's DC error and loop gain and a
+       headroom row at every corner.
+     - Pending rows mixer_headroom and generator_hold_level.
+   * - S2
+     - The residual row took the f_LO tone, while the residual is defined as the peak amplitude
+       at the load with the generator idle. By the peak the worst was -37.7 dB in mismatch and
+       -38.6 dB at fast, against -41.1 and -44.5 dB reported.
+     - figure not as specified
+     - tx.residual_lo_db, the mismatch samples' residual and residual_precal_db are the idle
+       window's peak over the pulse peak. The tones at f_LO and 2f_LO, split into parts in phase
+       and in quadrature with the LO, are printed beside them. The mismatch sweep picks its best
+       code by the same peak.
+     - tests/test_txmeasure.py (a 1 mV tone under a 6 mV 2f_LO tone reads 7 mV; each quadrant
+       of the tone's phase) and tests/test_mismatch_post.py. tx residual -47.97, -51.47 and
+       -46.78 dB at tt, slow and fast, with the f_LO tone at -48.7, -52.1 and -48.4 dB.
+   * - S3
+     - At slow the hold kept 31.7 % of the previous comparison and the detector gain fell to
+       0.45. The comparator's offset was measured at tt only, and the sampler's comment
+       contradicted the notes.
+     - costs the calibration's accuracy at slow
+     - The hold is shorted and disconnected for the first clock of steps 2 to 5 (a new flop in
+       anp_cal drives hold_en). The hold switches are 64 um NMOS at a 0.42 vdd common mode,
+       where they conduct at slow, and the comparator's tail is wider so that it decides within
+       its 2 ns cycle at slow. The offset bench runs at slow and fast as rows of the project's
+       own. No offset cancellation was built (see the pending list).
+     - detector bench: gain 0.584, 0.554 and 0.426 and memory 0.0035, 3.82 and 0.0002 % at
+       tt, slow and fast (rows detector_gain, hold_memory, detector_sign). Offset sigma of 30
+       samples 0.925 mV at tt, 0.584 mV at slow and 2.07 mV at fast (pending
+       comparator_offset_corners).
+   * - S4
+     - The wake bench loaded the VCO with ideal quad sources, held vtune at 0.6 V and started
+       with the bias settled.
+     - a row judged on an ideal load
+     - The wake bench runs anp_txcore with the generator idle, the extracted mixer, the
+       sampler and the shared bias, enabling the VCO and the mixer together as the logic does,
+       at vtune 0.1 and 1.1 V through the tx bench's 1 kohm.
+     - wake row: 1.16, 2.35 and 1.40 ns at tt, slow and fast, the slower of the two tuning
+       ends. The planted fault vco_kick_unwired gives 7.50, 7.91 and 7.55 ns.
+   * - S5
+     - The merged extraction multiplied the first finger's junction areas by the finger count
+       and dropped the rppd body's 1.85 fF, so the DAC's tails simulated 30.8 and 38.0 um2
+       where the layout has 29.6 um2 each.
+     - simulated netlist differs from the layout
+     - layout/merged_netlist.py sums every finger's own areas and perimeters per net and
+       splits each resistor body's capacitance to its ends.
+     - tests/test_extraction.py in ``make test`` re-extracts both cells unmerged and compares
+       per net area, perimeter and capacitance within 1 %. DAC tails now 29.64 um2 each.
+   * - S6
+     - The x_n trunk ran beside rf_p and rf_n had no x neighbour (rf_p-x_n 10.72 fF against
+       rf_n-x_p 9.66 fF).
+     - an uncommutated feed-through path
+     - Both RF trunks and the x trunks run between grounded shields with the same neighbours.
+     - Extracted pairs: x_n-rf_p 10.086 fF against x_p-rf_n 10.006 fF (layout/pair_caps.py).
+   * - S7
+     - lo_n coupled 1.10 fF into lf_p, the other LO-to-lf terms 0.07 to 0.11 fF.
+     - an uncommutated feed-through path
+     - Grounded metal1 to metal3 shields between the pair's gate lines and the quad, lf_p and
+       lf_n routed as mirrors.
+     - Every LO-to-lf term 0.006 fF or less.
+   * - S8
+     - ntail-tail_a 11.84 fF against ntail-tail_b 10.15 fF, lf_n-ntail 1.31 fF against lf_p
+       0.23 fF.
+     - tail imbalance that moves at every wake
+     - The second tail row swaps its tracks, so both tails cross ntail and vss alike.
+     - 11.09 against 11.05 fF, and 0.012 against 0.017 fF. Row mixer_quadrature (mixer alone,
+       equal tails, ideal LO): quadrature feed-through -35.2, -56.1 and -36.0 dB against half
+       a trim LSB at tt, slow and fast, against -23.3, -18.2 and -13.3 dB before.
+   * - S9
+     - Lines carrying about 1.6 mA were single 0.3 um wires entered by one via.
+     - reliability
+     - Widths and via counts from the kit's current-density limits (SG13G2 Process
+       Specification, section 2.15, Maximum Current Densities; its 105 C values, since it gives
+       none at 85 C), sized for 2.4 mA: 1.4 um trunks, 0.6 um row tracks, three cuts a junction.
+     - Design notes, layout of the mixer; SIGNOFF PASS of signoff/anp_mixer.toml.
+   * - S10
+     - README, datasheet and notes carried figures of an earlier run, and no document named its
+       run.
+     - documents not true to the run
+     - doc/write_results.py writes the README's results table and the datasheet's figures from
+       a signoff run's report and command logs, with the commit, the host and each row's
+       netlist kind.
+     - tests/test_write_results.py; README and datasheet written from the clean-clone CI run.
+   * - S11
+     - The model's LO line was the highest Welch bin over the peak density, held a
+       bit-independent part on an unbalanced sequence, and its plot's marker and title were off.
+     - model figure not defined
+     - The tone's amplitude at f_LO over the pulse peak, on a 1024-bit sequence with 512 of
+       each bit, split into the idle residual and the bit-independent part, with a zoomed plot.
+     - model bench: tone -45.1 dB at tt (tests/test_model_post.py).
+   * - S12
+     - The 1000-draw record's spreads were typed in.
+     - model record not from the design
+     - The model bench runs 8 mismatch samples at its corner (mixer and DAC with an ideal LO
+       for the zeros and the quadrature, a comparator ramp for the offset) and fails without
+       any of the three spreads.
+     - model bench at tt, slow and fast (design notes, model).
+   * - S13
+     - The logic bench's cases stayed inside a gentler detector than the one measured, and 58
+       of 123 cases at slow ended off by a code while the bench passed.
+     - logic check not on the real detector
+     - The model bench runs the logic bench's cases with the detector parameters it measured
+       at its corner. A case off the nearest code is a listed miss.
+     - rows model_logic_failures (0 at tt) and model_logic_misses (0 at tt, reported).
+   * - S14
+     - rst_n was released asynchronously but timed as a synchronous input.
+     - reset release could be metastable
+     - A two-flop reset synchroniser in anp_cal, asserted at once and released on a clock
+       edge. The flow times its release by recovery and removal.
+     - The logic bench releases rst_n at eight points of the clock period. ``make flow``:
+       recovery slack 0.812 ns at slow, removal 0.193 ns at fast.
+   * - S15
+     - Mismatch samples reuse their corner's nominal vtune, so their LO lands 1 to 31 MHz from
+       5.300 GHz.
+     - the null may miss the channel in a real part
+     - Open. The frequency-locked channel mode places the LO on the channel in each part.
+     - Pending row channel_lock.
+   * - S16
+     - On other seeds calibration left a sample where it started, and in CI's sample 9 it made
+       the residual worse.
+     - calibration not trustworthy in mismatch
+     - S3's repairs. ``make mismatch-sweep`` prints every sample's residual before calibration,
+       after it and at the sweep's best code, with the misses listed.
+     - make mismatch-sweep (design notes), run on the repaired detector with the mixer as drawn
+       before its redraw: 8 of 10 samples on the sweep's best code, samples 3 and 6 one code off
+       from the comparator's own offset (pending calibration_offset).
