@@ -11,7 +11,7 @@ sign detector, a 5-bit trim DAC and a SAR.
 Features:
 
 * null depth of 23.8 dB or more at the LO frequency at every corner (20.4 dB in mismatch)
-* LO feed-through calibrated at power-up in 64 ns, with no external trim
+* LO feed-through calibrated at power-up in 68 ns at most, with no external trim
 * 5.2 to 5.4 GHz LO over every corner with one tuning voltage
 * VCO wake within 1 dB in 2 ns, so the radio is off between bursts
 * 8 mW at 500 Mpulse/s (16 pJ a pulse)
@@ -180,14 +180,17 @@ Using the macro
 
 Power-up and calibration
    Hold rst_n low for at least 1 us after the supplies and clk are valid, so that the bias
-   reference has settled. Releasing rst_n starts calibration. The logic turns on the VCO and the
-   mixer, keeps the generator idle and sets the code to 10000. After one settling period and one
-   pre-calibration period (8 ns each, four clock cycles), five SAR steps decide the code from the
-   most significant bit down. In each step the sampler demodulates the residual LO at the
-   primary onto its hold capacitors, half a trim step is moved from tail_a to tail_b so that the
-   code is rounded rather than truncated, and the StrongARM fires in the step's last clock cycle.
-   The final code is applied for one check period with the hold capacitors disconnected, and
-   ready rises 64 ns after rst_n is released. The code is held on code4 to code0 until the next
+   reference has settled. Releasing rst_n starts calibration. The release is synchronised to clk
+   and takes effect on the second rising clock edge after rst_n goes high. The logic turns on the
+   VCO and the mixer, keeps the generator idle and sets the code to 10000. After one settling
+   period and one pre-calibration period (8 ns each, four clock cycles), in which the hold
+   capacitors are shorted together, five SAR steps decide the code from the most significant bit
+   down. In each step half a trim step is moved from tail_a to tail_b so that the code is rounded
+   rather than truncated, the sampler demodulates the residual LO at the primary onto its hold
+   capacitors, and the StrongARM fires in the step's last clock cycle. In steps 2 to 5 the hold
+   capacitors are first disconnected and shorted for one clock cycle, which clears the previous
+   step. The final code is applied for one check period with the hold capacitors disconnected, and
+   ready rises 64 ns after the synchronised release, 66 to 68 ns after rst_n goes high. The code is held on code4 to code0 until the next
    reset. vtune must already sit at the channel's value during calibration, because the
    feed-through's phase depends on the LO frequency.
 

@@ -102,7 +102,7 @@ You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Veri
 
 ### Operation
 
-Releasing rst_n starts calibration. The logic turns on the VCO and the mixer, holds the generator idle and sets the code to 10000. After one settling period and one pre-calibration period, five SAR steps of 8 ns each decide the code from the most significant bit down. During each step the sampler demodulates the residual LO onto its hold capacitors, a half-unit of trim current is moved from tail_a to tail_b so that the code is rounded, and the StrongARM fires in the step's last clock cycle. The final code is then applied with the hold capacitors disconnected for one check period, and ready rises 64 ns after the release of rst_n.
+Releasing rst_n starts calibration. The release is synchronised to clk and takes effect on the second rising clock edge after rst_n goes high, while asserting rst_n resets the logic at once. The logic turns on the VCO and the mixer, holds the generator idle and sets the code to 10000. After one settling period and one pre-calibration period, in which the hold capacitors are shorted together, five SAR steps of 8 ns each decide the code from the most significant bit down. During each step a half-unit of trim current is moved from tail_a to tail_b so that the code is rounded, the sampler demodulates the residual LO onto its hold capacitors, and the StrongARM fires in the step's last clock cycle and must decide within it. In steps 2 to 5 the hold capacitors are first disconnected and shorted together for one clock cycle, which clears the previous step and the comparator's kickback. The final code is then applied with the hold capacitors disconnected and shorted for one check period, and ready rises 64 ns after the synchronised release, 66 to 68 ns after rst_n goes high.
 
 After ready, the VCO and the mixer follow tx_en. The generator stays idle for three clock cycles after they are enabled, so the first pulse meets a settled LO. Each bit is latched on a rising clock edge and its monocycle is launched from the next falling edge. After tx_en is seen low, the VCO and the mixer stay on for two more clock cycles so that the last pulse is sent whole.
 
