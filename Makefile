@@ -91,7 +91,7 @@ model: setup all
 	signoff sim signoff/anknotchpulse.toml model --corner tt --samples 0 --out build/sim_model_tt
 
 model-plots: model
-	$(PYTHON) benches/post/model_post.py train --wave $(MODEL_RUN)/model_train.txt --plot doc/model_psd_tt.png
+	$(PYTHON) benches/post/model_post.py train --wave $(MODEL_RUN)/model_train.txt --plot doc/model_lo_tone_tt.png
 
 # Run the design review runs at typical
 review: setup all

@@ -288,10 +288,11 @@ datasheet_plots.py, benches/post/tx_post.py and benches/post/model_post.py).
    its worst pulse with the null at f_LO. Transistors with the extracted mixer and DAC, tx bench
    at tt of the sign-off run.
 
-.. figure:: model_psd_tt.png
+.. figure:: model_lo_tone_tt.png
 
-   PSD of a pseudo-random train of 1024 pulses from the model at tt, with the null and the
-   residual LO line marked. Model bench at tt of the sign-off run.
+   Spectrum of a pseudo-random train of 1024 pulses (512 of each bit) from the model at tt,
+   within 20 MHz of f_LO, with the tone at f_LO and its two parts marked. Model bench at tt
+   (``signoff sim signoff/anknotchpulse.toml model --corner tt --samples 0``) on this tree.
 
 .. figure:: monocycle.png
 

@@ -80,7 +80,7 @@ You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Veri
 | `make logic` | Runs the self-checking logic bench around the detector model and prints its figures |
 | `make flow` | Runs anp_cal through the stock OpenROAD flow, then its DRC and its timing at slow and fast (about 2 CPU-minutes) |
 | `make datasheet-runs`, `make datasheet-plots` | Run the VCO's tuning curve at the three corners, then draw the datasheet's curves from those runs and from a `signoff run` of the transmitter (`SIGNOFF_RUN`, default `build/signoff/anknotchpulse/spec`, and `CAL_SAMPLE=label=run folder` for a mismatch sample) |
-| `make model-plots` | Runs the model bench at typical (about 4.5 CPU-minutes on a 2.0 GHz host) and draws the long train's PSD into `doc/model_psd_tt.png` |
+| `make model-plots` | Runs the model bench at typical (about 5.5 CPU-minutes on a 2.45 GHz host) and draws the long train's spectrum around f_LO into `doc/model_lo_tone_tt.png` |
 
 `make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
