@@ -1304,6 +1304,25 @@ fast samples spread from -3.75 to +3.84 mV. The tt samples were not repeated wit
 bench. The design before the repair (commit 4605884, its own offset bench) gives 1.09 mV at
 fast from -2.04 to +2.09 mV, so the offset at fast missed 1 mV before the repair, and the repair
 (the wider tail or the 0.55 V input common mode at fast, not separated) roughly doubled it.
+The tt row, rerun with the corrected bench on the merged tree, gives 0.925 mV.
+
+Comparator offset at fast, first screening
+   A 5 mV source in series with one gate of nominal devices at fast reaches the input as
+   0.36 of it from the NMOS latch and 0.31 from the PMOS latch (0.22 and 0.09 at tt), and
+   0.27 and 0.23 with an 8 um tail. With the kit's mismatch coefficients these shares predict
+   about 0.82 mV of sigma at fast, against the 2.07 mV measured, so the latch's threshold
+   mismatch does not explain the offset. Three fixed-seed samples at fast (3.84, 1.44 and
+   -1.43 mV, ``signoff sim ... offset --corner fast --samples 3``) were rerun, as edited copies
+   of the bench deck, with one size changed at a time: an 8 um tail gave 2.48, 1.01 and -1.05 mV,
+   a PMOS latch of twice the area 3.74, 1.47 and -1.28 mV, an NMOS latch of twice the area 3.56,
+   1.43 and -1.62 mV, and 4 um out-node precharge devices 2.81 and 1.04 mV. None was run at 30
+   samples, at tt or slow, or through the detector bench, and none reaches 1 mV in the worst
+   sample. The offset falls with less tail current and more load on the out nodes, which points
+   at a large-signal effect at the clock edge, or at a memory of the hold's kickback in the
+   bench's flip detection. Neither was tested. Note that switching one device's mismatch off in
+   a sample deck appears to shift the random draws of the devices after it in the netlist, so
+   such runs do not compare like with like. The schematic was not changed, and the row stays on
+   the pending list.
 
 The model bench (``signoff sim signoff/anknotchpulse.toml model --corner C --samples 0``, 4 um
 switches) gives the figures below, beside those of the design before the repair in the model
