@@ -8,12 +8,12 @@ the LO onto a 5 GHz WLAN channel, and the null spares a co-located WLAN receiver
 power-up the macro cancels its own LO feed-through, which would otherwise fill the null, with a
 sign detector, a 5-bit trim DAC and a SAR.
 
-Features:
+Features (transistors with the extracted mixer and DAC, from the clean-clone CI run of commit 77d14a5):
 
-* null depth of 23.8 dB or more at the LO frequency at every corner (20.4 dB in mismatch)
-* LO feed-through calibrated at power-up in 68 ns at most, with no external trim
+* null depth of 23.3 dB or more at the LO frequency at every corner (22.9 dB in 10 mismatch samples at tt)
+* LO feed-through calibrated at power-up in 68 ns at most, with no external trim, to -46.8 dB or less at every corner (-37.5 dB in mismatch)
 * 5.2 to 5.4 GHz LO over every corner with one tuning voltage
-* VCO wake within 1 dB in 2 ns, so the radio is off between bursts
+* VCO wake within 1 dB in 2.5 ns over the tuning range, so the radio is off between bursts
 * 8 mW at 500 Mpulse/s (16 pJ a pulse)
 
 Block diagram
@@ -218,8 +218,7 @@ Characteristics
 
 .. results begin: written by doc/write_results.py
 
-Figures from the ``.ci/run`` of a clean clone (signoff run of signoff/anknotchpulse.toml), tx
-bench on transistors with the extracted mixer and DAC, other blocks schematic.
+From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict OPEN, on AMD EPYC, 8 cores (30.0 minutes of checks; 15 of the run's sources checked against the commit).
 
 .. list-table::
    :header-rows: 1
@@ -229,52 +228,289 @@ bench on transistors with the extracted mixer and DAC, other blocks schematic.
      - tt
      - slow
      - fast
-   * - Null depth, worst of 8 pulses (dB)
+     - Source
+   * - Main function on transistors at typical: pulses of the right polarity, of 8 sent (bits)
+     - at least 8
+     - 8
+     - 
+     - 
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Main function on transistors at every corner: pulses of the right polarity, of 8 sent (bits)
+     - at least 8
+     - 8
+     - 8
+     - 8
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Null depth over f_LO +-10 MHz after calibration, transistors with the extracted mixer and trim DAC (dB)
      - at least 15
-     - 28.2
-     - 23.9
-     - 25.8
-   * - Residual LO after calibration, f_LO tone (dB)
+     - 28.64
+     - 23.3
+     - 26.38
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Null depth of 20 dB after extraction (stretch) (dB)
+     - at least 20 (stretch)
+     - 28.64
+     - 23.3
+     - 26.38
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Residual LO at the load after calibration, relative to the pulse peak, extracted mixer and trim DAC (dB)
      - at most -30
-     - -45.4
-     - -45.4
-     - -44.5
-   * - Peak of the idle waveform after calibration (dB)
-     - reported
-     - -40.6
-     - -42.5
-     - -38.6
-   * - Residual LO before calibration (dB)
-     - reported
-     - -41.4
-     - -45.1
-     - -40.6
-   * - Swing at the 100 ohm load (mVpp)
-     - at least 250
-     - 340.9
-     - 378.7
-     - 289.3
-   * - Power in a 500 Mpulse/s burst (mW)
-     - at most 20
-     - 7.94
-     - 5.64
-     - 9.72
-   * - Wake to within 1 dB (ns)
+     - -47.97
+     - -51.47
+     - -46.77
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Residual LO after calibration in every sample of a fixed-seed mismatch run (dB)
+     - at most -30
+     - -37.45 worst of 10 samples
+     - 
+     - 
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Residual LO before calibration, at mid-code (reported) (dB)
+     - reported (stretch)
+     - -40.14
+     - -42.84
+     - -39.28
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Time from enable until the VCO amplitude stays within 1 dB of its final value (ns)
      - at most 5
-     - 0.97
-     - 1.91
-     - 1.25
-   * - Tuning range (GHz)
-     - 5.0 to 5.6 (tt), 5.2 to 5.4
-     - 4.73 to 5.77
-     - 4.83 to 5.91
-     - 4.63 to 5.56
+     - 1.157
+     - 2.453
+     - 1.399
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, wake bench
+   * - Lowest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz)
+     - at most 5
+     - 4.73
+     - 
+     - 
+     - schematic, tuning bench
+   * - Highest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz)
+     - at least 5.6
+     - 5.772
+     - 
+     - 
+     - schematic, tuning bench
+   * - Lowest VCO frequency over the tuning voltage, at every corner (GHz)
+     - at most 5.2
+     - 4.73
+     - 4.827
+     - 4.632
+     - schematic, tuning bench
+   * - Highest VCO frequency over the tuning voltage, at every corner (GHz)
+     - at least 5.4
+     - 5.772
+     - 5.914
+     - 5.56
+     - schematic, tuning bench
+   * - Peak-to-peak differential pulse voltage at the 100 ohm antenna load (mV)
+     - at least 250
+     - 334.6
+     - 362.4
+     - 280.4
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Average supply power during a 500 Mpulse/s burst (mW)
+     - at most 20
+     - 7.929
+     - 
+     - 
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
+   * - Difference between the model's and the transistors' null depth at the calibrated code (dB)
+     - at most 3
+     - 1.217
+     - 
+     - 
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Model: residual LO line in the long pseudo-random train PSD, relative to the PSD peak (reported) (dB)
+     - reported (stretch)
+     - -45.14
+     - -61.4
+     - -46.8
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Calibrated code against the best code of an exhaustive sweep (stretch) (LSB)
+     - at most 1 (stretch)
+     - 0
+     - 0
+     - 0
+     - extracted anp_mixer and anp_trimdac, other blocks schematic, cal_sweep bench
+   * - StrongARM input offset sigma before any trim (mV)
+     - at most 1
+     - 0.9249, sigma of 30 samples
+     - 
+     - 
+     - schematic, offset bench
+   * - Phase margin of each unity-gain OTA with its load (deg)
+     - at least 60
+     - 103.3
+     - 134.6
+     - 100.6
+     - extracted anp_mixer, other blocks schematic, ota_loop bench
+   * - Self-biased reference within 5% of its final current after a supply ramp (us)
+     - at most 1
+     - 0.04945
+     - 0.0343
+     - 0.06167
+     - schematic, bias_start bench
+   * - Calibration cases run by the self-checking logic bench around the model (cases)
+     - at least 32
+     - 131
+     - 
+     - 
+     - RTL of anp_cal with the detector model, logic_bench bench
+   * - Failed checks in the self-checking logic bench (cases)
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL of anp_cal with the detector model, logic_bench bench
+   * - Outputs unknown after reset in Icarus (outputs)
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL of anp_cal with the detector model, logic_bench bench
+   * - Worst setup slack of the routed logic at the slow and fast corners with a 5% derate (ns)
+     - at least 0
+     - 0.108
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Worst hold slack of the routed logic at the slow and fast corners with a 5% derate (ns)
+     - at least 0
+     - 0.0756
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Routing and design-rule violations of the routed logic (violations)
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Failed checks of the logic bench's cases on the corner's measured detector (cases)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Logic bench cases ending off the nearest code on the corner's measured detector (reported) (cases)
+     - reported (stretch)
+     - 0
+     - 1
+     - 0
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Generator pulses with the polarity of their bit, of 8 sent (bits)
+     - at least 8
+     - 8
+     - 8
+     - 8
+     - extracted anp_mixer, other blocks schematic, pulsegen bench
+   * - Worst null depth of the generator's pulses times an ideal 5.3 GHz LO, neighbours' tails included (dB)
+     - at least 22
+     - 31.49
+     - 28.47
+     - 27.85
+     - extracted anp_mixer, other blocks schematic, pulsegen bench
+   * - Phase margin of the shared bias reference loop with its outputs loaded (deg)
+     - at least 60
+     - 78.38
+     - 71.32
+     - 77.83
+     - schematic, bias_loop bench
+   * - LF spectral peak of the generator's pulses (median of the burst) (MHz)
+     - 425 to 575
+     - 716.8
+     - 
+     - 
+     - extracted anp_mixer, other blocks schematic, pulsegen bench
+   * - How far the LF spectrum stays under its peak above four times the peak frequency, worst pulse (dB)
+     - at least 25
+     - 14.5
+     - 15.29
+     - 13.75
+     - extracted anp_mixer, other blocks schematic, pulsegen bench
+   * - Hold difference over an in-phase tone at the primary, 4 ns after the hold connects (V/V)
+     - at least 0.3
+     - 0.5837
+     - 0.5542
+     - 0.4255
+     - schematic, detector bench
+   * - Share of one step's held difference still on the hold at the next step's comparison (5 % of the step before the last one is under 0.1 LSB) (%)
+     - at most 5
+     - 0.00346
+     - 3.824
+     - 0.000236
+     - schematic, detector bench
+   * - Comparator decision with the tone's sign, taken within the 2 ns comparison cycle (decisions)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - schematic, detector bench
+   * - StrongARM input offset sigma before any trim, at slow and fast (mV)
+     - at most 1
+     - 
+     - 0.5841, sigma of 30 samples
+     - 2.069, sigma of 30 samples
+     - schematic, offset bench
+   * - Outputs of the routed logic that a decode of several flops could glitch (outputs)
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Failed checks of the logic bench run on the routed netlist (checks)
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Outputs of the routed netlist unknown after reset in Icarus (outputs)
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed netlist of anp_cal, logic_flow bench
+   * - Model: tone at f_LO with the generator idle, over the pulse peak (dB)
+     - reported
+     - -49.95
+     - -51.69
+     - -48.27
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Model: bit-independent part of the tone at f_LO, over the pulse peak (dB)
+     - reported
+     - -52.53
+     - -49.28
+     - -62.94
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Model: calibrations within -30 dB, 1000 draws of this corner's spreads (%)
+     - reported
+     - 100
+     - 100
+     - 100
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Model: worst residual of the 1000 draws (dB)
+     - reported
+     - -35
+     - -40.3
+     - -30.36
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Logic cases off the nearest code with this corner's measured detector (cases)
+     - reported
+     - 0
+     - 1
+     - 0
+     - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
+   * - Logic cases off the nearest code, detector within the design's range (cases)
+     - reported
+     - 1
+     - 
+     - 
+     - RTL of anp_cal with the detector model, logic_bench bench
 
 .. results end
 
-In 10 fixed-seed mismatch samples at tt the residual after calibration is -41.1 dB or lower, the
-idle peak -37.7 dB or lower and the null 20.4 dB or more. The comparator's offset sigma is
-0.757 mV (30 samples).
+In the 10 fixed-seed mismatch samples at tt of the same run, the residual after calibration
+(the idle peak) is -37.5 dB or lower and the null 22.9 dB or more. The comparator's offset sigma
+of 30 samples is 0.925 mV at tt, 0.584 mV at slow and 2.07 mV at fast.
 
 Curves
 ------
@@ -377,7 +613,8 @@ Open items
 ----------
 
 The rows and findings still open are listed, with their reasons, in signoff/pending, which CI
-prints. The generator's LF peak lies at 724.5 MHz rather than near 500 MHz and its sidelobe is 13
-to 15 dB, after three attempts recorded in the design notes. The detector's hold settles slowly
-at slow, the mixer's tail leaves saturation at the lobe peak at slow, and in 2 of 10 mismatch
-samples the calibrated code is one LSB from the best code. Every specification row above holds.
+prints. The generator's LF peak lies at 716.8 MHz rather than near 500 MHz and its sidelobe is 13.8
+to 15.3 dB, after three attempts recorded in the design notes. The comparator's offset sigma is
+2.07 mV at fast against 1 mV, the comparator's offset is not cancelled, the mixer's tail leaves
+saturation at the lobe peak at slow, and in 2 of 10 mismatch samples of the sweep the calibrated
+code is one LSB from the best code. Every row of the specification holds.

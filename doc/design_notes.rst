@@ -2078,6 +2078,22 @@ and the other benches together about 57. The review runs are no longer part of C
 review``). On a 2-core host of the same speed the run would take about 190 minutes, over CI's
 120, so such a host needs a faster processor or the mismatch samples shared out.
 
+Run times on an AMD EPYC at 2.45 GHz
+   On an AMD EPYC host at 2.45 GHz with 8 cores, one tx bench run at tt took 6.4 CPU-minutes
+   (``signoff sim signoff/anknotchpulse.toml tx --corner tt --samples 0``, 383.7 s of user time,
+   with a few other runs beside it), 5.0 at slow and 6.1 at fast. The clean-clone ``.ci/run`` of
+   commit 77d14a5 took 32.6 minutes of wall time and 222.1 CPU-minutes in all (its own ``time``
+   of the whole script: 219.9 minutes user and 2.2 minutes system), of which the ``signoff run``
+   of signoff/anknotchpulse.toml was 1804 s of wall time and 215.6 CPU-minutes. Inside that run,
+   with all 8 cores busy, the command logs give 8.0, 6.1 and 7.6 minutes for the tx runs at the
+   three corners and 97.7 minutes for all 13 tx runs, 22.5 for the three cal_sweep runs and 32.1
+   for the three model runs. The whole run is therefore 34.7 tx runs of the stand-alone tt run
+   (27.8 of the tt run inside CI), against the budget of 25, so the budget is missed and listed
+   on the pending list. The additions of this tree are the offset bench at slow and fast (60
+   more mismatch samples, about 35 CPU-minutes), the model bench's mismatch samples for the
+   record's spreads (about 10), and the wake bench on the transmitter core (about 5 with its
+   fault). The first cut's share of the run was 22 tx runs on the 2.0 GHz host.
+
 On a 2.0 GHz host shared with other runs (about 7 busy cores), one sample of ``make
 mismatch-sweep`` (132 ns) took 1313 to 1668 s of CPU, and the calibration alone (68 ns) about
 800 s. One cal_sweep run at typical (120 ns) took 1428 s, about 1.1 tx runs on the same host.

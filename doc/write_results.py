@@ -232,6 +232,10 @@ def row_cells(row, places, no_corners=False):
         samples = [value for where, value in places if where != corner and where.startswith(corner)]
         if exact:
             cells[corner] = number_text(exact[0])
+        elif samples and row.get("statistic"):
+            if len(samples) != 1:
+                raise ResultsError(f"row {row['name']}: {len(samples)} values of a {row['statistic']} at {corner}")
+            cells[corner] = f"{number_text(samples[0])}, {row['statistic']} of {row.get('samples', '?')} samples"
         elif samples:
             pick = worst(row, samples)
             if pick is None:
@@ -259,6 +263,8 @@ def build_table(run, config, root):
         bench = row["figure"].split(".")[0]
         if bench not in benches:
             raise ResultsError(f"row {name}: bench {bench} is not in {config}")
+        if name not in status and row.get("stretch"):
+            status[name] = "stretch"
         if name not in status:
             raise ResultsError(f"row {name} has no verdict in the report")
         unit = row.get("unit", "")

@@ -15,55 +15,74 @@ anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP S
 
 ## Results
 
-The datasheet is doc/datasheet.rst. The latest clean-clone `.ci/run` (56 min, 398 CPU-minutes on 8 cores of a 2.0 GHz host) gave null depths of 28.2, 23.9 and 25.8 dB, residuals of -45.4, -45.4 and -44.5 dB and idle peaks of -40.6, -42.5 and -38.6 dB at tt, slow and fast, model agreement 0.76 dB, and every row met except the two generator rows on the pending list. The table below is from the run before the mixer's floorplan change.
-
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of this tree, on 8 cores of a 2.0 GHz host. It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench simulates their extracted netlists (capacitance only). The other blocks are schematics. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner.
+The datasheet is doc/datasheet.rst. The table below is written by `doc/write_results.py` from the `signoff run` that `.ci/run` made on a clean clone of commit 77d14a5 with an empty HOME, on 8 cores of an AMD EPYC at 2.45 GHz (32.6 minutes of wall time, 222 CPU-minutes for the whole `.ci/run`). It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench that uses them simulates their extracted netlists (capacitance only). The other blocks are schematics, and the Netlist column names the kind of each row. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner. The three rows marked fail (generator_peak, generator_sidelobe and comparator_offset_corners) are on the pending list, so the verdict is SIGNOFF OPEN.
 
 <!-- results begin: written by doc/write_results.py -->
 
-| Figure | Limit | tt | slow | fast | Bench | Netlist |
-|---|---|---|---|---|---|---|
-| Bits sent with the right polarity | 8 of 8 | 8 | 8 | 8 | tx | extracted mixer and DAC |
-| Null depth, worst of the 8 pulses | at least 15 dB (20 dB stretch) | 29.1 dB | 23.9 dB | 25.8 dB | tx | extracted mixer and DAC |
-| Residual LO after calibration (f_LO tone) | at most -30 dB | -46.4 dB | -44.6 dB | -45.2 dB | tx | extracted mixer and DAC |
-| Residual LO after calibration, 10 mismatch samples | at most -30 dB | -41.3 dB worst | | | tx | extracted mixer and DAC |
-| Null depth, 10 mismatch samples | reported | 20.4 dB worst | | | tx | extracted mixer and DAC |
-| Residual LO before calibration (mid-code) | reported | -40.7 dB | -44.3 dB | -40.0 dB | tx | extracted mixer and DAC |
-| Peak of the idle waveform after calibration | reported | -32.4 dB | -33.8 dB | -30.9 dB | tx | extracted mixer and DAC |
-| 2f_LO tone after calibration | reported | -34.5 dB | -35.9 dB | -32.4 dB | tx | extracted mixer and DAC |
-| Calibrated code | | 15 | 16 | 15 | tx | extracted mixer and DAC |
-| vtune for 5.300 GHz, f_LO in the burst | | 0.695 V, 5.298 GHz | 0.494 V, 5.298 GHz | 0.928 V, 5.298 GHz | tx | extracted mixer and DAC |
-| Swing at the 100 ohm load | at least 250 mVpp | 340 mVpp | 380 mVpp | 290 mVpp | tx | extracted mixer and DAC |
-| Average power in a 500 Mpulse/s burst | at most 20 mW | 7.94 mW | | | tx | extracted mixer and DAC |
-| Wake to within 1 dB | at most 5 ns | 0.97 ns | 1.91 ns | 1.25 ns | wake | schematic |
-| Tuning range, vtune 0.1 to 1.1 V | 5.0 to 5.6 GHz (tt), 5.2 to 5.4 GHz | 4.73 to 5.77 GHz | 4.83 to 5.91 GHz | 4.63 to 5.56 GHz | tuning | schematic |
-| Comparator offset sigma, 30 samples | at most 1 mV | 0.757 mV | | | offset | schematic |
-| OTA phase margin | at least 60 degrees | 103 | 135 | 101 | ota_loop | extracted mixer as the load |
-| Bias loop phase margin (own row) | at least 60 degrees | 78 | 71 | 78 | bias_loop | schematic |
-| Bias reference settling after a supply ramp | at most 1 us | 0.049 us | 0.034 us | 0.062 us | bias_start | schematic |
-| Generator null, lf times an ideal LO, worst pulse (own row) | at least 22 dB | 31.8 dB | 28.5 dB | 27.6 dB | pulsegen | extracted mixer as the load |
-| Generator LF peak (own row, pending) | 425 to 575 MHz at tt | 724.5 MHz | | | pulsegen | extracted mixer as the load |
-| Generator sidelobe above four times the peak (own row, pending) | at least 25 dB | 14.1 dB | 14.9 dB | 13.4 dB | pulsegen | extracted mixer as the load |
-| SAR code against the best code of a 32-code sweep | within 1 LSB (stretch) | 0 LSB | 0 LSB | 0 LSB | cal_sweep | extracted mixer and DAC |
-| Trim DAC step, DAC alone (own row) | 36 to 60 uA | 48.0 uA | 45.2 uA | 50.0 uA | trimdac (signoff/anp_trimdac.toml) | extracted |
-| Mixer swing, one lobe times the LO (own row) | at least 250 mVpp | 399.8 mVpp | 390.6 mVpp | 389.7 mVpp | mixer (signoff/anp_mixer.toml) | extracted |
-| Model against transistors, worst null of 4 pulses at the model's code | within 3 dB at tt | 0.42 dB (28.75 against 28.33 dB) | 2.45 dB | 0.84 dB | model | model, and transistors with the extracted mixer and DAC |
-| Residual LO line in the model's 1024-pulse PSD, 2 MHz resolution | reported (stretch) | -16.2 dB | -36.0 dB | -15.5 dB | model | model |
-| Model calibrations within -30 dB, 1000 draws of feed-through and offset | reported | 100 %, worst -35.9 dB | 100 %, worst -34.7 dB | 100 %, worst -35.2 dB | model | model |
+From `signoff run signoff/anknotchpulse.toml` at commit 77d14a5508ef, verdict OPEN, on AMD EPYC, 8 cores (30.0 minutes of checks; 15 of the run's sources checked against the commit).
+
+| Figure | Limit | tt | slow | fast | Status | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Main function on transistors at typical: pulses of the right polarity, of 8 sent (bits) | at least 8 | 8 |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Main function on transistors at every corner: pulses of the right polarity, of 8 sent (bits) | at least 8 | 8 | 8 | 8 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Null depth over f_LO +-10 MHz after calibration, transistors with the extracted mixer and trim DAC (dB) | at least 15 | 28.64 | 23.3 | 26.38 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Null depth of 20 dB after extraction (stretch) (dB) | at least 20 (stretch) | 28.64 | 23.3 | 26.38 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO at the load after calibration, relative to the pulse peak, extracted mixer and trim DAC (dB) | at most -30 | -47.97 | -51.47 | -46.77 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO after calibration in every sample of a fixed-seed mismatch run (dB) | at most -30 | -37.45 worst of 10 samples |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO before calibration, at mid-code (reported) (dB) | reported (stretch) | -40.14 | -42.84 | -39.28 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Time from enable until the VCO amplitude stays within 1 dB of its final value (ns) | at most 5 | 1.157 | 2.453 | 1.399 | pass | wake | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Lowest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz) | at most 5 | 4.73 |  |  | pass | tuning | schematic |
+| Highest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz) | at least 5.6 | 5.772 |  |  | pass | tuning | schematic |
+| Lowest VCO frequency over the tuning voltage, at every corner (GHz) | at most 5.2 | 4.73 | 4.827 | 4.632 | pass | tuning | schematic |
+| Highest VCO frequency over the tuning voltage, at every corner (GHz) | at least 5.4 | 5.772 | 5.914 | 5.56 | pass | tuning | schematic |
+| Peak-to-peak differential pulse voltage at the 100 ohm antenna load (mV) | at least 250 | 334.6 | 362.4 | 280.4 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Average supply power during a 500 Mpulse/s burst (mW) | at most 20 | 7.929 |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Difference between the model's and the transistors' null depth at the calibrated code (dB) | at most 3 | 1.217 |  |  | pass | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: residual LO line in the long pseudo-random train PSD, relative to the PSD peak (reported) (dB) | reported (stretch) | -45.14 | -61.4 | -46.8 | stretch | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Calibrated code against the best code of an exhaustive sweep (stretch) (LSB) | at most 1 (stretch) | 0 | 0 | 0 | stretch | cal_sweep | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| StrongARM input offset sigma before any trim (mV) | at most 1 | 0.9249, sigma of 30 samples |  |  | pass | offset | schematic |
+| Phase margin of each unity-gain OTA with its load (deg) | at least 60 | 103.3 | 134.6 | 100.6 | pass | ota_loop | extracted anp_mixer, other blocks schematic |
+| Self-biased reference within 5% of its final current after a supply ramp (us) | at most 1 | 0.04945 | 0.0343 | 0.06167 | pass | bias_start | schematic |
+| Calibration cases run by the self-checking logic bench around the model (cases) | at least 32 | 131 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
+| Failed checks in the self-checking logic bench (cases) | at most 0 | 0 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
+| Outputs unknown after reset in Icarus (outputs) | at most 0 | 0 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
+| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate (ns) | at least 0 | 0.108 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate (ns) | at least 0 | 0.0756 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Routing and design-rule violations of the routed logic (violations) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Failed checks of the logic bench's cases on the corner's measured detector (cases) | at most 0 | 0 | 0 | 0 | pass | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Logic bench cases ending off the nearest code on the corner's measured detector (reported) (cases) | reported (stretch) | 0 | 1 | 0 | stretch | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Generator pulses with the polarity of their bit, of 8 sent (bits) | at least 8 | 8 | 8 | 8 | pass | pulsegen | extracted anp_mixer, other blocks schematic |
+| Worst null depth of the generator's pulses times an ideal 5.3 GHz LO, neighbours' tails included (dB) | at least 22 | 31.49 | 28.47 | 27.85 | pass | pulsegen | extracted anp_mixer, other blocks schematic |
+| Phase margin of the shared bias reference loop with its outputs loaded (deg) | at least 60 | 78.38 | 71.32 | 77.83 | pass | bias_loop | schematic |
+| LF spectral peak of the generator's pulses (median of the burst) (MHz) | 425 to 575 | 716.8 |  |  | fail | pulsegen | extracted anp_mixer, other blocks schematic |
+| How far the LF spectrum stays under its peak above four times the peak frequency, worst pulse (dB) | at least 25 | 14.5 | 15.29 | 13.75 | fail | pulsegen | extracted anp_mixer, other blocks schematic |
+| Hold difference over an in-phase tone at the primary, 4 ns after the hold connects (V/V) | at least 0.3 | 0.5837 | 0.5542 | 0.4255 | pass | detector | schematic |
+| Share of one step's held difference still on the hold at the next step's comparison (5 % of the step before the last one is under 0.1 LSB) (%) | at most 5 | 0.00346 | 3.824 | 0.000236 | pass | detector | schematic |
+| Comparator decision with the tone's sign, taken within the 2 ns comparison cycle (decisions) | at least 1 | 1 | 1 | 1 | pass | detector | schematic |
+| StrongARM input offset sigma before any trim, at slow and fast (mV) | at most 1 |  | 0.5841, sigma of 30 samples | 2.069, sigma of 30 samples | fail | offset | schematic |
+| Outputs of the routed logic that a decode of several flops could glitch (outputs) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Failed checks of the logic bench run on the routed netlist (checks) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Outputs of the routed netlist unknown after reset in Icarus (outputs) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Model: tone at f_LO with the generator idle, over the pulse peak (dB) | reported | -49.95 | -51.69 | -48.27 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: bit-independent part of the tone at f_LO, over the pulse peak (dB) | reported | -52.53 | -49.28 | -62.94 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: calibrations within -30 dB, 1000 draws of this corner's spreads (%) | reported | 100 | 100 | 100 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: worst residual of the 1000 draws (dB) | reported | -35 | -40.3 | -30.36 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Logic cases off the nearest code with this corner's measured detector (cases) | reported | 0 | 1 | 0 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Logic cases off the nearest code, detector within the design's range (cases) | reported | 1 |  |  | reported | logic_bench | RTL of anp_cal with the detector model |
 
 <!-- results end -->
 
-The residual LO is the peak amplitude of the feed-through tone at f_LO, relative to the pulse's peak. The idle waveform also carries a 2f_LO tone that no trim code reaches and that does not fill the null, so its peak is reported beside it (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
+The residual LO is the peak amplitude of the load voltage with the generator idle, relative to the pulse's peak, as the specification defines it. The tx bench prints its tones at f_LO and 2f_LO beside it as diagnostics (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml in the same `.ci/run`). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
 ![Burst and single-period spectrum at tt](doc/tx_burst_tt.png)
 
-The plot shows the 8-bit burst at the antenna and the spectrum of its worst pulse, from the tx run at tt of the same `signoff run`, drawn by `benches/post/tx_post.py --plot`.
+The plot shows the 8-bit burst at the antenna and the spectrum of its worst pulse, from the tx run at tt of the same `signoff run` (extracted mixer and DAC, the rest schematic), drawn by `benches/post/tx_post.py --plot`.
 
 | Mixer | Trim DAC |
 |---|---|
 | ![Mixer layout](doc/anp_mixer_layout.png) | ![Trim DAC layout](doc/anp_trimdac_layout.png) |
 
-The layouts are drawn by layout/anp_mixer.tcl (4,836 um2) and layout/anp_trimdac.tcl (5,848 um2), and the pictures by `make pictures`.
+The layouts are drawn by layout/anp_mixer.tcl (6,159 um2) and layout/anp_trimdac.tcl (5,848 um2), areas from the same `.ci/run`, and the pictures by `make pictures`.
 
 ## Sign-off
 
