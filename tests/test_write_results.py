@@ -55,6 +55,9 @@ def test_tables_from_the_run(tmp_path):
     assert rows["Model against transistors (dB)"][-1].startswith(
         "model, checked against transistors (extracted anp_mixer, other blocks schematic)")
     assert rows["Model tone at f_LO (dB)"][1] == "reported (stretch)"
+    # signoff lists a stretch row among its notes, not its items
+    assert rows["Model tone at f_LO (dB)"][5] == "stretch"
+    assert rows["Comparator offset sigma (mV)"][2] == "0.9249, sigma of 30 samples"
     assert rows["Failed logic checks (cases)"][2] == "0"
     assert rows["Failed logic checks (cases)"][-1].startswith("RTL of anp_cal")
     split = "Model: bit-independent part of the tone at f_LO, over the pulse peak (dB)"

@@ -35,3 +35,12 @@ figure = "logic_bench.failures"
 max = 0
 unit = "cases"
 about = "Failed logic checks"
+
+[[spec]]
+name = "offset_sigma"
+figure = "model.offset_mv"
+max = 1.0
+unit = "mV"
+samples = 30
+statistic = "sigma"
+about = "Comparator offset sigma"
