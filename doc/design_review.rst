@@ -416,7 +416,8 @@ unless the line names another run. The CI run's own figures are in the README.
        code by the same peak.
      - tests/test_txmeasure.py (a 1 mV tone under a 6 mV 2f_LO tone reads 7 mV; each quadrant
        of the tone's phase) and tests/test_mismatch_post.py. tx residual -47.97, -51.47 and
-       -46.78 dB at tt, slow and fast, with the f_LO tone at -48.7, -52.1 and -48.4 dB.
+       -46.78 dB at tt, slow and fast, with the f_LO tone at -48.7, -52.1 and -48.4 dB, and
+       -37.45 dB worst in the 10 mismatch samples of the CI run.
    * - S3
      - At slow the hold kept 31.7 % of the previous comparison and the detector gain fell to
        0.45. The comparator's offset was measured at tt only, and the sampler's comment
@@ -438,8 +439,9 @@ unless the line names another run. The CI run's own figures are in the README.
      - The wake bench runs anp_txcore with the generator idle, the extracted mixer, the
        sampler and the shared bias, enabling the VCO and the mixer together as the logic does,
        at vtune 0.1 and 1.1 V through the tx bench's 1 kohm.
-     - wake row: 1.16, 2.35 and 1.40 ns at tt, slow and fast, the slower of the two tuning
-       ends. The planted fault vco_kick_unwired gives 7.50, 7.91 and 7.55 ns.
+     - wake row in the clean-clone CI run of 77d14a5: 1.16, 2.45 and 1.40 ns at tt, slow and
+       fast, the slower of the two tuning ends. The planted fault vco_kick_unwired gave 7.50,
+       7.91 and 7.55 ns before the detector's repair, and is caught in the same CI run.
    * - S5
      - The merged extraction multiplied the first finger's junction areas by the finger count
        and dropped the rppd body's 1.85 fF, so the DAC's tails simulated 30.8 and 38.0 um2
