@@ -99,7 +99,7 @@ review: setup all
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := slow_hot fast_low ss_bcs ff_wcs
-CROSSING_BENCHES := bias_start bias_loop ota_loop pulsegen wake tuning trimdac offset
+CROSSING_BENCHES := bias_start bias_loop ota_loop pulsegen startup wake tuning trimdac offset
 crossings: setup all
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -13,6 +13,13 @@ proc bench_setup {label} {
     return $env(SIGNOFF_DIR)
 }
 
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc write_file {path text} {
     set handle [open $path w]
     puts $handle $text

@@ -3,6 +3,7 @@ monocycle generator bench
 
 .include $ROOT/spice/anp_pulsegen.spice
 .include $ROOT/benches/models/output.spice
+.include $ROOT/benches/models/generator_load.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -10,11 +11,6 @@ vbias vbias 0 {vdd}
 vmix vmix 0 {vdd}
 vpw1 pw1 0 {vddd}
 vpw0 pw0 0 0
-
-* Shared bias and mixer on their own supplies, so idle_ua and burst_ua count the generator's vdd pin alone
-xbias vbias 0 ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix ib_dac anp_bias
-xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=2
-xload_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * clock from t = 0, rising at 1 ns + 2k ns, launching on the falling edges
 vclk clk_src 0 pulse(0 {vddd} 1n 50p 50p 0.95n 2n)
@@ -31,15 +27,9 @@ rdata data_src data 50
 
 xgen vdd 0 clk data gen_en pw1 pw0 lf_p lf_n clk_buf ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 anp_pulsegen
 
-* calibration logic input on clk_buf
-cck clk_buf 0 20f
-
-* mixer as the load, LO inputs at the tank's DC and outputs into the bench output network
+* shared bias and mixer on their own supplies, so idle_ua and burst_ua count the generator's vdd pin alone
 vmixen mix_en 0 {vddd}
-xmix vmix 0 lf_p lf_n vmix vmix rf_p rf_n tail_a tail_b ib_mix mix_en anp_mixer
-xout rf_p rf_n vmix ant_p ant_n bench_output
-cwp lf_p 0 25f
-cwn lf_n 0 25f
+xload vbias vmix mix_en lf_p lf_n clk_buf ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 generator_load
 
 .save v(lf_p) v(lf_n) v(clk) v(data) v(gen_en) i(vdd)
 .tran 2p 40n 0 4p

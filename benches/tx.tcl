@@ -16,13 +16,6 @@ if {![info exists start_v($corner)]} {
     set corner tt
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Search on the corner's nominal models
 # A mismatch sample uses the typical corner's vtune, because a separate deck would draw other
 # mismatch than the transmitter run, so its search runs on the nominal models of its corner.

@@ -25,7 +25,11 @@ Generator output network
 
 Generator timing
    Edge a is set by a pulse on the falling clock edge and reset by a pulse on the rising edge of
-   c, so a late fall of c cannot block the next set. The delay cells end in a NAND of the restored
+   c, so a late fall of c cannot block the next set. A falling clock edge whose registered enable
+   is low clears the launch latch instead of setting it, so a launch that no c edge ended (a
+   stored state of the latch at power-up) is cleared at the first idle clock edge, which anp_cal
+   always gives before a burst. It cannot cut a pulse, because the last pulse of a burst ended a
+   period earlier. The delay cells end in a NAND of the restored
    ramp and the input, so b and c fall two gates after their input without waiting for the ramp
    to recharge. The lobes last 0.50 ns at tt, 0.65 ns at slow and 0.43 ns at fast, shorter than
    the plan's design point, so that a pulse and its reset fit in one 2 ns period at slow. The LF
@@ -725,6 +729,24 @@ Generator tails reached the next period
 Generator reset pulse too weak
    A reset pulse of three inverters no longer flipped the launch latch once its NANDs were
    enlarged, which stopped the generator at every corner. Five inverters fixed it.
+
+Generator held a launch that nothing cleared
+   The launch latch was cleared only by the pulse that the rising edge of c makes. With a, b and
+   c all high that edge never comes, and the set pulse can only set, so the generator sent
+   nothing for as long as the part stayed powered. The operating point of the transmitter lands
+   in that state in some mismatch samples. The startup bench starts the generator, loaded as in
+   anp_txcore, from each stored state of its six latches, found in the netlist: the launch latch,
+   the data and enable registers' master and slave latches and the steering latch. Started with
+   a and b and c high, the generator sent 0 of 8 bits at tt, slow and fast, and 8 of 8 from the
+   opposite states (``signoff sim signoff/anknotchpulse.toml startup``, schematic). A first
+   repair reset the latch from the level of c instead of its edge. It sent 8 of 8 bits, but at
+   slow c fell 31 ps after the next set pulse had begun, so the next launch survived only
+   because its set pulse outlasted c. The repair kept is a clear NAND3 of the clock edge pulse
+   and the inverted registered enable on the latch's reset side. It sends 8 of 8 bits from every
+   start at tt, slow, fast and the slow_hot crossing. On the pulsegen bench the worst null
+   became 31.42, 28.12 and 27.79 dB at tt, slow and fast (31.49, 28.47 and 27.85 before) and the
+   worst window net area 2.06, 3.08 and 1.67 % (2.00, 3.47 and 1.64 %). The clear gate toggles on
+   every idle clock edge, which adds 14 uA to the generator's idle current.
 
 Calibration ran the wrong way
    The first whole-transmitter run calibrated to code 0 and left -24 dB of residual against

@@ -529,3 +529,21 @@ unless the line names another run. The CI run's own figures are in the README.
      - make mismatch-sweep (design notes), run on the repaired detector with the mixer as drawn
        before its redraw: 8 of 10 samples on the sweep's best code, samples 3 and 6 one code off
        from the comparator's own offset (pending calibration_offset).
+
+Review of the true-figures landing
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - T14
+     - The launch latch could stay set with a, b and c high, so the generator sent nothing.
+     - generator dead
+     - Idle launching edges clear the latch.
+     - startup bench: 8 of 8 bits from every stored latch state at every corner.

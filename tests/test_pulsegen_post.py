@@ -197,3 +197,38 @@ def test_missing_column(tmp_path):
 def test_wrong_launch_count():
     with pytest.raises(MeasureError, match="launches"):
         pulsegen_post.measure(train([1, 0, 1]), VDD, 8)
+
+
+def test_silent_generator_sends_nothing():
+    # A generator that launches nothing leaves only a few mV of LO feed-through on lf
+    wave = train([1, 0, 1, 0], stop=None)
+    wave["lf"] = 0.002 * np.sin(2 * math.pi * 5.3e9 * wave["time"])
+    sent, lf = pulsegen_post.burst(wave, VDD, 4)
+    good, pulses = pulsegen_post.polarity(wave["time"], lf, sent)
+    assert good == 0
+    assert not any(ok for *_, ok in pulses)
+
+
+def test_first_and_last_pulse_missing():
+    wave = train([1, 0, 1, 1, 0, 1], scales=None)
+    time = wave["time"]
+    for index in (0, 5):
+        launch = FIRST_LAUNCH + 2e-9 * index
+        wave["lf"][(time >= launch) & (time < launch + 2e-9)] = 0.0
+    sent, lf = pulsegen_post.burst(wave, VDD, 6)
+    good, pulses = pulsegen_post.polarity(time, lf, sent)
+    assert good == 4
+    assert [ok for *_, ok in pulses] == [False, True, True, True, True, False]
+
+
+def test_polarity_only_from_file(tmp_path):
+    path = tmp_path / "startup_wave.txt"
+    wave = train([1, 0, 0, 1])
+    wave["data"] = VDD - wave["data"] * (wave["gen_en"] > 0)
+    wave["data"][wave["gen_en"] == 0] = 0.0
+    write(path, wave)
+    result = subprocess.run([sys.executable, os.path.join(POST, "pulsegen_post.py"), "--wave", str(path),
+                             "--vdd", str(VDD), "--bits", "4", "--polarity-only"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "bits_ok = 0" in result.stdout
+    assert "null_lf_db" not in result.stdout

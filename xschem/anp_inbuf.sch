@@ -421,27 +421,75 @@ C {lab_pin.sym} 500 2640 0 0 {name=l270 lab=launch_n}
 C {lab_pin.sym} 540 2610 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 540 2640 0 0 {name=l272 lab=vdd}
 T {launch NAND2, drives a delay cell and the shaper like a delay cell output pull-up} 560 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2640 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2640 0 0 {name=M69 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2610 0 0 {name=l273 lab=launch_n}
 C {lab_pin.sym} 820 2640 0 0 {name=l274 lab=rst_n}
 C {lab_pin.sym} 860 2670 0 0 {name=l275 lab=launch_nx}
 C {lab_pin.sym} 860 2640 0 0 {name=l276 lab=vss}
-T {latch NAND2 series pull-down, 2x width} 880 2680 0 0 0.2 0.2 {}
+T {latch NAND3 series pull-down, 3x width} 880 2680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2640 0 0 {name=M70 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2610 0 0 {name=l277 lab=launch_nx}
+C {lab_pin.sym} 1180 2610 0 0 {name=l277 lab=launch_ny}
 C {lab_pin.sym} 1140 2640 0 0 {name=l278 lab=launch}
 C {lab_pin.sym} 1180 2670 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 1180 2640 0 0 {name=l280 lab=vss}
-T {latch NAND2 series pull-down, 2x width} 1200 2680 0 0 0.2 0.2 {}
+T {latch NAND3 series pull-down, 3x width} 1200 2680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2640 0 0 {name=M71 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 2670 0 0 {name=l281 lab=launch_n}
 C {lab_pin.sym} 1460 2640 0 0 {name=l282 lab=rst_n}
 C {lab_pin.sym} 1500 2610 0 0 {name=l283 lab=vdd}
 C {lab_pin.sym} 1500 2640 0 0 {name=l284 lab=vdd}
-T {latch NAND2 pull-up} 1520 2680 0 0 0.2 0.2 {}
+T {latch NAND3 pull-up} 1520 2680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2640 0 0 {name=M72 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2670 0 0 {name=l285 lab=launch_n}
 C {lab_pin.sym} 1780 2640 0 0 {name=l286 lab=launch}
 C {lab_pin.sym} 1820 2610 0 0 {name=l287 lab=vdd}
 C {lab_pin.sym} 1820 2640 0 0 {name=l288 lab=vdd}
-T {latch NAND2 pull-up} 1840 2680 0 0 0.2 0.2 {}
+T {latch NAND3 pull-up} 1840 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2880 0 0 {name=M73 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2850 0 0 {name=l289 lab=clr_n}
+C {lab_pin.sym} 180 2880 0 0 {name=l290 lab=ckn}
+C {lab_pin.sym} 220 2910 0 0 {name=l291 lab=clr_x1}
+C {lab_pin.sym} 220 2880 0 0 {name=l292 lab=vss}
+T {clear NAND3 at a launching edge with the registered enable low, so no stored launch outlives an idle period series pull-down, 3x width} 240 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2880 0 0 {name=M74 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2850 0 0 {name=l293 lab=clr_x1}
+C {lab_pin.sym} 500 2880 0 0 {name=l294 lab=ck_d4}
+C {lab_pin.sym} 540 2910 0 0 {name=l295 lab=clr_x2}
+C {lab_pin.sym} 540 2880 0 0 {name=l296 lab=vss}
+T {clear NAND3 series pull-down, 3x width} 560 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2880 0 0 {name=M75 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2850 0 0 {name=l297 lab=clr_x2}
+C {lab_pin.sym} 820 2880 0 0 {name=l298 lab=en_sf}
+C {lab_pin.sym} 860 2910 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 860 2880 0 0 {name=l300 lab=vss}
+T {clear NAND3 series pull-down, en_sf is the inverse of en_q, 3x width} 880 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2880 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 2910 0 0 {name=l301 lab=clr_n}
+C {lab_pin.sym} 1140 2880 0 0 {name=l302 lab=ckn}
+C {lab_pin.sym} 1180 2850 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 1180 2880 0 0 {name=l304 lab=vdd}
+T {clear NAND3 pull-up} 1200 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 2910 0 0 {name=l305 lab=clr_n}
+C {lab_pin.sym} 1460 2880 0 0 {name=l306 lab=ck_d4}
+C {lab_pin.sym} 1500 2850 0 0 {name=l307 lab=vdd}
+C {lab_pin.sym} 1500 2880 0 0 {name=l308 lab=vdd}
+T {clear NAND3 pull-up} 1520 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2880 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2910 0 0 {name=l309 lab=clr_n}
+C {lab_pin.sym} 1780 2880 0 0 {name=l310 lab=en_sf}
+C {lab_pin.sym} 1820 2850 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 1820 2880 0 0 {name=l312 lab=vdd}
+T {clear NAND3 pull-up} 1840 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3120 0 0 {name=M79 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3090 0 0 {name=l313 lab=launch_ny}
+C {lab_pin.sym} 180 3120 0 0 {name=l314 lab=clr_n}
+C {lab_pin.sym} 220 3150 0 0 {name=l315 lab=launch_nx}
+C {lab_pin.sym} 220 3120 0 0 {name=l316 lab=vss}
+T {latch NAND3 series pull-down, 3x width} 240 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3120 0 0 {name=M80 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3150 0 0 {name=l317 lab=launch_n}
+C {lab_pin.sym} 500 3120 0 0 {name=l318 lab=clr_n}
+C {lab_pin.sym} 540 3090 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} 540 3120 0 0 {name=l320 lab=vdd}
+T {latch NAND3 pull-up} 560 3160 0 0 0.2 0.2 {}

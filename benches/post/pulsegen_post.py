@@ -16,6 +16,7 @@ COLUMNS = ("time", "lf", "clk", "data", "gen_en")
 F_LO = 5.3e9
 PERIOD = 2e-9
 STEP = 1e-12
+FLOOR = 0.05
 
 
 def load_waveform(path):
@@ -43,18 +44,20 @@ def spectrum_figures(frequency, magnitude):
 
 
 def first_lobe(time, lf, launch, span=1.5e-9):
-    """Sign and height of the first and second lobes after a launch, or None when no pulse is there."""
+    """Sign of the first lobe after a launch and the heights of both, sign 0 where lf is flat."""
     inside = (time >= launch) & (time <= launch + span)
     window = lf[inside]
     if window.size < 5:
         raise MeasureError(f"too few samples after the launch at {launch * 1e9:.2f} ns")
     largest = np.max(np.abs(window))
+    if largest <= 0.0:
+        return 0, 0.0, 0.0
     first = np.nonzero(np.abs(window) > 0.5 * largest)[0][0]
     return (1 if window[first] > 0 else -1), float(np.max(window)), float(-np.min(window))
 
 
-def measure(wave, vdd, bits_expected=None):
-    """Figures of one burst: worst null, worst window net area, smallest lobe and good bits."""
+def burst(wave, vdd, bits_expected=None):
+    """Launches of the burst and lf less its idle offset before the first launch."""
     time = wave["time"]
     threshold = vdd / 2.0
     sent = txmeasure.launches(wave, threshold)
@@ -62,16 +65,41 @@ def measure(wave, vdd, bits_expected=None):
         raise MeasureError("no pulse was launched: gen_en never high at a rising clk edge")
     if bits_expected is not None and len(sent) != bits_expected:
         raise MeasureError(f"{len(sent)} launches found, the bench sends {bits_expected}")
-    first_launch = sent[0][1]
-    last_launch = sent[-1][1]
-    if last_launch + 3e-9 > time[-1]:
+    if sent[-1][1] + 3e-9 > time[-1]:
         raise MeasureError("the waveform ends before the last pulse has died away")
-    if first_launch - 4e-9 < time[0]:
+    if sent[0][1] - 4e-9 < time[0]:
         raise MeasureError("the waveform has no idle time before the first launch")
 
     # Subtract the idle offset, which calibration trims out with the LO feed-through
-    idle = (time >= first_launch - 4e-9) & (time <= first_launch - 0.5e-9)
-    lf = wave["lf"] - float(np.mean(wave["lf"][idle]))
+    idle = (time >= sent[0][1] - 4e-9) & (time <= sent[0][1] - 0.5e-9)
+    return sent, wave["lf"] - float(np.mean(wave["lf"][idle]))
+
+
+def polarity(time, lf, sent, floor=FLOOR):
+    """Pulses sent with the polarity of their bit, and each pulse's sign and lobe heights.
+
+    A pulse counts when its larger lobe reaches half the burst's largest and the floor, so a
+    generator that sends nothing is not judged on its noise.
+    """
+    largest = max(float(np.max(np.abs(lf[(time >= launch) & (time <= launch + 1.5e-9)])))
+                  for _, launch, _ in sent)
+    good = 0
+    pulses = []
+    for _, launch, bit in sent:
+        sign, positive, negative = first_lobe(time, lf, launch)
+        present = max(positive, negative) > max(0.5 * largest, floor)
+        ok = present and sign == (1 if bit else -1) and min(positive, negative) > 0.25 * largest
+        good += int(ok)
+        pulses.append((sign, positive, negative, ok))
+    return good, pulses
+
+
+def measure(wave, vdd, bits_expected=None):
+    """Figures of one burst: worst null, worst window net area, smallest lobe and good bits."""
+    time = wave["time"]
+    sent, lf = burst(wave, vdd, bits_expected)
+    last_launch = sent[-1][1]
+    good, pulses = polarity(time, lf, sent)
 
     # Up-convert with an ideal LO and centre each window on the burst's energy
     rf = lf * np.cos(2 * math.pi * F_LO * time)
@@ -81,9 +109,6 @@ def measure(wave, vdd, bits_expected=None):
     figures = {}
     notes = []
     depths, areas, lobes, peaks, sidelobes = [], [], [], [], []
-    good = 0
-    largest = max(float(np.max(np.abs(lf[(time >= launch) & (time <= launch + 1.5e-9)])))
-                  for _, launch, _ in sent)
     for index, (_, launch, bit) in enumerate(sent):
         start = launch + offset - PERIOD / 2
 
@@ -95,12 +120,9 @@ def measure(wave, vdd, bits_expected=None):
         net, absolute = window_integrals(time, lf, start, start + PERIOD)
         area = 100.0 * abs(net) / (absolute / 2.0)
 
-        # Polarity and lobe heights
-        sign, positive, negative = first_lobe(time, lf, launch)
+        # Lobe heights
+        _, positive, negative, ok = pulses[index]
         lobe = min(positive, negative)
-        present = max(positive, negative) > 0.5 * largest
-        ok = present and sign == (1 if bit else -1) and lobe > 0.25 * largest
-        good += int(ok)
 
         # Baseband spectral peak and the highest level above four times its frequency
         frequency, magnitude = txmeasure.single_period_spectrum(time, lf, start, period=PERIOD, step=STEP)
@@ -125,6 +147,7 @@ def measure(wave, vdd, bits_expected=None):
     figures["bits_ok"] = good
     figures["peak_mhz"] = float(np.median(peaks)) / 1e6
     figures["sidelobe_db"] = min(sidelobes)
+    largest = max(max(positive, negative) for _, positive, negative, _ in pulses)
     figures["tail_pct"] = 100.0 * tail / largest
     notes.append(f"windows start {(offset - PERIOD / 2) * 1e9:.3f} ns after each launch")
     return figures, notes
@@ -135,6 +158,8 @@ def main():
     parser.add_argument("--wave", help="waveform file (default: pulsegen_wave.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     parser.add_argument("--bits", type=int, default=8, help="launches the bench sends")
+    parser.add_argument("--polarity-only", action="store_true",
+                        help="count the pulses with the polarity of their bit, and nothing else")
     args = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -148,10 +173,20 @@ def main():
     print(f"pulsegen_post: reading {path}")
     try:
         wave = load_waveform(path)
-        figures, notes = measure(wave, vdd, args.bits)
+        if args.polarity_only:
+            sent, lf = burst(wave, vdd, args.bits)
+            good, pulses = polarity(wave["time"], lf, sent)
+        else:
+            figures, notes = measure(wave, vdd, args.bits)
     except MeasureError as error:
         print(f"pulsegen_post: {error}", file=sys.stderr)
         return 1
+    if args.polarity_only:
+        for index, ((_, _, bit), (sign, positive, negative, ok)) in enumerate(zip(sent, pulses)):
+            print(f"  pulse {index + 1} (bit {bit}): lobes +{positive * 1e3:.1f} -{negative * 1e3:.1f} mV, "
+                  f"first lobe {'positive' if sign > 0 else 'negative'}, {'ok' if ok else 'wrong'}")
+        print(f"bits_ok = {good}")
+        return 0
     for line in notes:
         print(f"  {line}")
     for name in ("null_lf_db", "area_pct", "lobe_mv", "bits_ok", "peak_mhz", "sidelobe_db", "tail_pct"):
