@@ -8,7 +8,7 @@ vvddd vddd 0 {vddd}
 vvss vss 0 0
 
 * shared reference, its unused outputs loaded as their blocks' mirror inputs
-xbias vdd vss ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix_src ib_dac anp_bias
+xbias vdd vss ib_dly1 ib_dly2 ib_shp ib_ota1 ib_ota2 ib_vco ib_mix_src ib_dac_src anp_bias
 xload1 ib_dly1 ib_dly1 vss vss sg13_lv_nmos w=4u l=1u ng=2
 xload2 ib_dly2 ib_dly2 vss vss sg13_lv_nmos w=4u l=1u ng=2
 xload3 ib_shp ib_shp vss vss sg13_lv_nmos w=4u l=1u ng=2
@@ -17,6 +17,7 @@ xload5 ib_ota2 ib_ota2 vss vss sg13_lv_nmos w=4u l=1u ng=2
 xload6 ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=2
 xload7 ib_dac ib_dac vss vss sg13_lv_nmos w=4u l=1u ng=2
 vsense ib_mix_src ib_mix 0
+vsense_dac ib_dac_src ib_dac 0
 
 * 5.3 GHz LO, 0.3 V a side around vdd, through 50 ohm
 vlop lo_p_src 0 sin({vdd} 0.3 5.3g)
@@ -31,10 +32,10 @@ rlfn lf_src lf_n 50
 
 * Trim DAC currents on the tails, equal or one LSB apart as set by step
 * dac_share and dac_lsb are the DAC's mid-scale share and step at this corner with 20 uA of
-* reference. They follow the reference measured here, as the DAC's own mirror would.
+* reference. They follow the DAC reference measured here, as the DAC's own mirror would.
 .param step=0
-btail_a tail_a vss i = {dac_share + step*dac_lsb/2}*i(vsense)/20u
-btail_b tail_b vss i = {dac_share - step*dac_lsb/2}*i(vsense)/20u
+btail_a tail_a vss i = {dac_share + step*dac_lsb/2}*i(vsense_dac)/20u
+btail_b tail_b vss i = {dac_share - step*dac_lsb/2}*i(vsense_dac)/20u
 
 xdut vdd vss lf_p lf_n lo_p lo_n rf_p rf_n tail_a tail_b ib_mix vdd anp_mixer
 xout rf_p rf_n vdd ant_p ant_n bench_output

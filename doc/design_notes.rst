@@ -10,8 +10,8 @@ Departures from the plan
 
 Mixer transconductor and quad sizes
    The sg13_lv NMOS threshold is near 0.47 V at typical, higher than the plan assumed. The
-   transconductor pair is 64 um/0.13 um so that it carries 1.6 mA at a Vgs of about 0.6 V, which
-   leaves its tail node at 0.2 V (tx bench at tt). The quad devices are 32 um so that the quad's
+   transconductor pair is 64 um/0.13 um so that it carries its tail and the DAC's share at a Vgs
+   of about 0.6 V, which leaves its tail node near 0.2 V. The quad devices are 32 um so that the quad's
    common source stays near 0.6 V at an LO crossing. The VCO benches are loaded with these quad
    gates.
 
@@ -44,6 +44,17 @@ Mixer and VCO tail enables
    Both blocks mirror their 20 uA bias input up to a 100 uA internal diode before the tail
    mirror, because a 20 uA diode leaves the large tail gate creeping for several ns after an
    enable edge. This costs about 0.1 mA in each block.
+
+Mixer degeneration and the DAC's reference
+   The degeneration resistor is 80 ohm (rppd, 4 um by 1.04 um), and anp_bias gives the trim DAC
+   1.85 times the 20 uA of its other outputs. The tails then limit the pulse current at the
+   weakest corners, where fast transistors with worst-case passives at 85 C leave the shared
+   reference at 0.69 times its typical value and every factor of the pulse falls with it (see the
+   design failures). The DAC's larger reference keeps the trim step's ratio to the pulse. Half an
+   LSB over the mixer bench's swing is -50.81, -50.24 and -50.86 dB at tt, slow and fast, against
+   -50.53, -50.22 and -50.44 dB with 200 ohm and equal references (mixer and mixer_quadrature
+   benches of signoff/anp_mixer.toml, extracted). A tail with the whole DAC current on it stays
+   within the 2.4 mA that the mixer's lines are sized for (see the current density below).
 
 VCO tail current and kick
    The VCO tail is 2.0 mA (2.16 mA for the whole VCO), not 2.5 mA. With 0.8 nH per tank half the
@@ -95,12 +106,11 @@ Comparator input pair
 
 Trim DAC step
    The unit devices are 8 um/3 um instead of 4 um/6 um. This gives four times the W/L at the same
-   area and the same current density as the 26 um/6 um reference diode, so a unit carries 24 uA
-   and one code moves 47.5 uA of tail difference (trimdac bench at tt, schematic). Half an LSB
-   is then near -49 dB of the pulse peak, and the comparator's offset (0.76 mV sigma at the hold
-   against about 3.8 mV per LSB) is about 0.2 LSB. The steering switches are four times wider. The
-   DAC's 744 uA now flows into the tails on top of their 1.6 mA each, which raises the supply
-   power by about 0.5 mW and the swing by about 7 % at tt.
+   area and the same current density as the 26 um/6 um reference diode. With the DAC's 37 uA
+   reference one code moves 84.7 uA of tail difference (trimdac bench at tt, extracted). Half an
+   LSB at the antenna is then -44.8 dB of the peak of the mixer bench's pulse at tt (anp_mixer.toml,
+   extracted). The steering switches are four times wider. The DAC's current flows into the
+   tails on top of their own.
 
 Shared bias loop zero
    A 2.5 kohm rppd resistor in series with the 6 pF compensation capacitor puts a zero near the
@@ -571,9 +581,10 @@ Current density
 The kit's limits are those of the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum
 Current Densities), given for 11 years at 105 C. The kit gives none at 85 C, so the 105 C
 limits are used, which is conservative there: 2 mA per um of width for Metal2 to Metal5 wider
-than 0.3 um, 0.6 mA for a line of 0.2 to 0.3 um, and 0.4 mA per Via1 to Via4 cut. A tail
-carries 1.6 mA, and the trim DAC adds up to its whole 744 uA to one tail at an end code, so
-every trunk is sized for 2.4 mA. Every side of the pair and every quad source and RF line is
+than 0.3 um, 0.6 mA for a line of 0.2 to 0.3 um, and 0.4 mA per Via1 to Via4 cut. Every trunk
+is sized for 2.4 mA, a tail with the trim DAC's whole current on it at an end code. That side of
+the pair carries 2.07, 1.73 and 2.29 mA at tt, slow and fast (benches/review/headroom.sp, trunk_ma,
+schematic). Every side of the pair and every quad source and RF line is
 split over two rows. Where a track meets its trunk, Magic fills the crossing with three Via3
 cuts.
 
@@ -729,6 +740,24 @@ Generator tails reached the next period
 Generator reset pulse too weak
    A reset pulse of three inverters no longer flipped the launch latch once its NANDs were
    enlarged, which stopped the generator at every corner. Five inverters fixed it.
+
+Swing short with fast transistors and worst-case passives
+   With ff MOS and wcs passives at 85 C and 1.32 V the burst's swing at the antenna was 230.7 mVpp
+   against the specification's 250 (tx bench, crossings below), while the fast corner gave 280.4. The shared reference is an rppd-referenced Vgs over R, so
+   it falls to 0.69 times its typical value there (13.7 against 19.8 uA, bias_start bench), and
+   the lobe, the tails and the LO fall with it, while the 200 ohm rppd degeneration rises. The
+   swing_fast_wcs row of signoff/anp_crossings.toml (the tx bench's channel search with the
+   generator sending alternate bits at mid-code, swing_post.py) gave 236.9 mVpp at 1.32 V on
+   that design. Raising the tails and the DAC 1.25 or 1.5 times alone gave 248.6 and
+   263.1 mVpp, because the degeneration set most of the pulse current. 160 ohm with 1.25 times
+   the tails reached 268.8 mVpp, and 120 ohm with the mixer's reference at 0.84 and the DAC's
+   at 1.4 times 278.9 mVpp at 1.32 V, but the tx bench at 1.08 V and 85 C still gave 231.2 mVpp,
+   where the lobe (508 against 632 mVpp at tt) and the LO (1027 against 1371 mVpp) had fallen
+   too. Pulls of 240 uA for larger lobes gave 274.2 mVpp there, but left the hold OTA's loop with
+   no unity-gain crossing at slow, since the push source runs out of headroom, and were not kept.
+   The design kept has 80 ohm of degeneration with equal tail references and the DAC at 1.85
+   times, so the tails limit the pulse at the weak corners. swing_fast_wcs gives 327.4 and
+   277.2 mVpp at 1.32 and 1.08 V. Its margin is smallest at 1.08 V and 85 C.
 
 Generator held a launch that nothing cleared
    The launch latch was cleared only by the pulse that the rising edge of c makes. With a, b and
@@ -1598,8 +1627,8 @@ CI, by ``make crossings`` (benches/review/crossings.toml, the drawn mixer and DA
 the rest schematic, nominal models). The corners are slow_hot (ss, 1.08 V, 85 C, wcs passives),
 fast_low (ff, 1.08 V, 85 C, bcs passives), ss_bcs (ss MOS with bcs passives, 1.2 V, 27 C) and
 ff_wcs (ff MOS with wcs passives, 1.2 V, 27 C). Every block works at every crossing, and every
-row that the blocks meet at tt, slow and fast is met there too. The generator's peak and
-sidelobe miss there as they do at the corners.
+block row that is met at tt, slow and fast is met there too. The generator's peak and sidelobe
+miss there as they do at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -1616,60 +1645,147 @@ sidelobe miss there as they do at the corners.
      - 15.8
    * - Bias start-up (us)
      - 0.049
-     - 0.059
+     - 0.058
      - 0.038
      - 0.049
    * - Bias loop phase margin (degrees)
-     - 78.8
-     - 78.5
-     - 77.0
-     - 65.9
+     - 77.1
+     - 76.6
+     - 75.8
+     - 64.8
    * - OTA phase margin (degrees)
      - 166.9
      - 109.0
      - 136.0
      - 101.1
    * - Generator null, lf times an ideal LO (dB)
+     - 28.2
+     - 30.5
+     - 30.2
      - 28.8
-     - 30.3
-     - 29.8
-     - 28.9
    * - Generator bits, LF peak (MHz), sidelobe (dB)
-     - 8, 597, 14.7
-     - 8, 787, 14.0
-     - 8, 798, 15.0
-     - 8, 655, 13.7
+     - 8, 590, 15.3
+     - 8, 771, 14.7
+     - 8, 781, 15.7
+     - 8, 641, 14.4
+   * - Generator bits from every stored latch state (startup)
+     - 8
+     - 8
+     - 8
+     - 8
    * - Window net area (%)
-     - 2.63
-     - 1.07
-     - 2.26
-     - 1.44
+     - 3.33
+     - 1.04
+     - 2.22
+     - 2.38
    * - Trim DAC step (uA), DNL (LSB)
-     - 44.5, 0.001
-     - 45.6, 0.000
-     - 59.7, 0.001
-     - 39.8, 0.000
+     - 79.7, 0.003
+     - 80.2, 0.001
+     - 107.4, 0.003
+     - 70.1, 0.000
    * - VCO range (GHz)
      - 4.87 to 5.94
      - 4.67 to 5.70
      - 4.83 to 5.86
      - 4.63 to 5.67
    * - Wake (ns)
-     - 2.02
-     - 1.07
-     - 1.69
-     - 1.14
+     - 2.99
+     - 1.17
+     - 1.71
+     - 1.42
    * - Comparator, nominal offset (mV)
-     - 0.004
-     - -0.006
-     - 0.002
-     - -0.007
+     - -0.005
+     - -0.002
+     - 0.000
+     - -0.013
 
 The trim step follows the reference current, which follows the rppd sheet resistance, so it
-spans 39.8 to 59.7 uA over the passive crossings, while the pulse amplitude, set by the same
+spans 70.1 to 107.4 uA over the passive crossings, while the pulse amplitude, set by the same
 reference and rppd loads, moves with it. The OTA's loop gain at low frequency falls to 0.2 dB at
-slow_hot, against 9.1 dB at tt (ota_loop bench), which has not been followed further. The offset bench ran its nominal
-sample only, so it shows the comparator working, not its mismatch.
+slow_hot, against 9.1 dB at tt (ota_loop bench), which has not been followed further. The offset
+bench ran its nominal sample only, so it shows the comparator working, not its mismatch.
+
+The tx bench ran once at each crossing of passives against transistors at both ends of the
+supply and temperature ranges (``signoff sim benches/review/crossings.toml tx --corner NAME``,
+extracted mixer and DAC, the rest schematic, nominal models, the LO placed on 5.300 GHz by the
+bench's own search). Every row holds at every one of them. The swing is smallest with fast
+transistors and worst-case passives at 85 C and 1.08 V, where the shared reference is lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bits
+     - Null (dB)
+     - Residual (dB)
+     - Residual before calibration (dB)
+     - Swing (mVpp)
+     - Power (mW)
+     - Code
+   * - ss, bcs, 1.08 V, -20 C
+     - 8
+     - 24.11
+     - -54.51
+     - -45.79
+     - 538.2
+     - 6.831
+     - 15
+   * - ss, bcs, 1.08 V, 85 C
+     - 8
+     - 26.10
+     - -54.34
+     - -46.94
+     - 460.9
+     - 6.823
+     - 15
+   * - ss, bcs, 1.32 V, -20 C
+     - 8
+     - 25.72
+     - -49.38
+     - -41.59
+     - 643.4
+     - 11.75
+     - 15
+   * - ss, bcs, 1.32 V, 85 C
+     - 8
+     - 27.75
+     - -49.48
+     - -41.50
+     - 545.4
+     - 11.62
+     - 15
+   * - ff, wcs, 1.08 V, -20 C
+     - 8
+     - 27.98
+     - -49.81
+     - -41.56
+     - 362.5
+     - 6.268
+     - 15
+   * - ff, wcs, 1.08 V, 85 C
+     - 8
+     - 29.23
+     - -50.21
+     - -41.73
+     - 269.7
+     - 5.847
+     - 15
+   * - ff, wcs, 1.32 V, -20 C
+     - 8
+     - 29.16
+     - -47.39
+     - -39.64
+     - 448.6
+     - 10.28
+     - 15
+   * - ff, wcs, 1.32 V, 85 C
+     - 8
+     - 27.97
+     - -48.69
+     - -40.27
+     - 319.3
+     - 9.162
+     - 15
 
 Real-number model
 -----------------

@@ -547,3 +547,8 @@ Review of the true-figures landing
      - generator dead
      - Idle launching edges clear the latch.
      - startup bench: 8 of 8 bits from every stored latch state at every corner.
+   * - T16
+     - Swing 230.7 mVpp with fast transistors and worst-case passives at 1.32 V and 85 C.
+     - misses the specification
+     - 80 ohm degeneration, DAC reference 1.85 times.
+     - swing_fast_wcs row: 327.4 and 277.2 mVpp at 1.32 and 1.08 V.

@@ -6,7 +6,7 @@ source [file dirname [info script]]/common.tcl
 set tail_w 5;     set tail_l 0.26;  set tail_nf 12
 set pair_w 4;     set pair_l 0.13;  set pair_nf 4
 set quad_w 4;     set quad_l 0.13;  set quad_nf 2
-set deg_w 4;      set deg_l 2.6
+set deg_w 4;      set deg_l 1.04
 # name type w l nf drain gate source
 set bias_devices {
     MD0  sg13_lv_nmos 2 1    1 ib_mix  ib_mix  vss

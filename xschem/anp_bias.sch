@@ -118,9 +118,9 @@ C {lab_pin.sym} 1860 400 0 0 {name=l64 lab=pgate}
 C {lab_pin.sym} 1900 430 0 0 {name=l65 lab=ib_mix}
 C {lab_pin.sym} 1900 400 0 0 {name=l66 lab=vdd}
 T {20 uA output, matches M3} 1840 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M17 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M17 l=2u w=14.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 400 0 0 {name=l68 lab=pgate}
 C {lab_pin.sym} 2320 430 0 0 {name=l69 lab=ib_dac}
 C {lab_pin.sym} 2320 400 0 0 {name=l70 lab=vdd}
-T {20 uA output, matches M3} 2260 450 0 0 0.15 0.15 {}
+T {37 uA output, 1.85 times M3: keeps the trim step's ratio to the pulse with the 80 ohm degeneration} 2260 450 0 0 0.15 0.15 {}

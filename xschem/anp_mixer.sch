@@ -115,9 +115,9 @@ N 1240 -320 1240 -270 {lab=lf_n}
 N 1240 -270 1190 -270 {lab=lf_n}
 N 1150 -240 1150 -70 {lab=tail_b}
 N 1150 -120 1300 -120 {lab=tail_b}
-C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=RDEG w=4u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {200 ohm: i of 0.9 mA
-for 0.3 V lobes} 1020 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=RDEG w=4u l=1.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {80 ohm: the tails, not the resistor,
+limit the pulse current at weak corners} 1020 -200 0 0 0.15 0.15 {}
 N 850 -210 1000 -210 {lab=tail_a}
 N 1000 -150 1150 -150 {lab=tail_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -400 0 0 {name=M3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -145,6 +145,18 @@ def launches(wave, threshold):
     return sent
 
 
+def settled_swing(wave, vdd, settle, period=2e-9):
+    """Peak-to-peak load voltage over the pulses launched after settle that end inside the waveform."""
+    time = wave["time"]
+    kept = [launch for _, launch, _ in launches(wave, vdd / 2.0)
+            if launch >= settle and launch + period <= time[-1]]
+    if not kept:
+        raise MeasureError(f"no pulse is launched after {settle * 1e9:.2f} ns and ends inside the waveform")
+    inside = (time >= kept[0]) & (time < kept[-1] + period)
+    window = wave["vout"][inside]
+    return float(np.max(window) - np.min(window)), len(kept)
+
+
 def first_lobe_sign(time, lf, launch, span=1.5e-9):
     inside = (time >= launch) & (time <= launch + span)
     window = lf[inside] - lf[inside][0]

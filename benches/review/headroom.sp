@@ -48,6 +48,7 @@ let worst_tail = 1
 let worst_pair = 1
 let worst_quad = 1
 let worst_unit = 1
+let trunk = 0
 foreach code_value 0 16 31
   foreach lobe_value 0.15 -0.15
     alterparam code = $code_value
@@ -70,6 +71,20 @@ foreach code_value 0 16 31
     let worst_unit = min(worst_unit, unit)
   end
 end
+
+* Largest DC current on one side of the pair, the current that a tail trunk carries: the whole
+* DAC current on one tail at an end code, no lobe
+let trunk = 0
+foreach code_value 0 31
+  alterparam code = $code_value
+  alterparam lobe = 0
+  reset
+  op
+  let side = max(@n.xmix.xm1.nsg13_lv_nmos[ids], @n.xmix.xm2.nsg13_lv_nmos[ids])
+  let trunk = max(trunk, side)
+end
+let trunk_ma = 1000*trunk
+echo "trunk_ma = $&trunk_ma"
 let tail_margin_mv = 1000*worst_tail
 let pair_margin_mv = 1000*worst_pair
 let quad_margin_mv = 1000*worst_quad
