@@ -11,7 +11,7 @@ sign detector, a 5-bit trim DAC and a SAR.
 Features (transistors with the extracted mixer and DAC, from the clean-clone CI run of commit 77d14a5):
 
 * null depth of 23.3 dB or more at the LO frequency at every corner (22.9 dB in 10 mismatch samples at tt)
-* LO feed-through calibrated at power-up in 68 ns at most, with no external trim, to -46.8 dB or less at every corner (-37.5 dB in mismatch)
+* LO feed-through calibrated at power-up in 68 ns at most, with no external trim, to -46.8 dB or less at every corner (-37.5 dB in 10 mismatch samples at tt)
 * 5.2 to 5.4 GHz LO over every corner with one tuning voltage
 * VCO wake within 1 dB in 2.5 ns over the tuning range, so the radio is off between bursts
 * 8 mW at 500 Mpulse/s (16 pJ a pulse)
@@ -150,6 +150,11 @@ Operating conditions
      - 50
      -
      - ps
+   * - data and tx_en change after a rising clk edge
+     - 0.2
+     - 0.3
+     - 0.8
+     - ns
    * - vtune
      - 0.1
      -
@@ -160,6 +165,8 @@ Operating conditions
      -
      -
      - us
+
+A data edge at the rising clock edge itself can latch the wrong bit.
 
 The macro needs these parts around it, which its benches model:
 
@@ -198,7 +205,7 @@ Sending a burst
    After ready, the VCO and the mixer follow tx_en. Raise tx_en synchronously with clk. The VCO
    is within 1 dB of its amplitude about 2 ns after it is enabled, and the generator stays idle
    for three clock cycles, so the first bit sent is the one latched on the fourth rising edge
-   after tx_en is seen high. Each bit is latched on a rising clock edge and its monocycle is
+   after tx_en is seen high. If tx_en is raised again within two clock cycles after it was seen low, while the VCO and the mixer are still on, or is already high when ready rises, the generator is not held idle, and the first bit is the one latched on the first rising edge with tx_en high. Each bit is latched on a rising clock edge and its monocycle is
    launched from the next falling edge. The last bit sent is the one latched on the last rising
    edge with tx_en high. The VCO and the mixer stay on for two more clock cycles, so that the
    last pulse is sent whole, and then turn off.
@@ -597,9 +604,9 @@ drawn feed-through and detector errors.
 At tt the model's null is 28.9 dB against 28.2 dB on the transistors (0.76 dB apart, at most
 3 dB allowed), 2.78 dB apart at slow and 0.28 dB at fast. The LO line of the long train is
 -15.1, -35.9 and -14.7 dB under the PSD peak at tt, slow and fast (2 MHz resolution). It holds
-the part of each pulse that does not change sign with the bit as well as the residual. In 1000
-calibrations with drawn feed-through and detector errors every draw meets -30 dB at every
-corner (worst -36.3 dB at tt).
+the part of each pulse that does not change sign with the bit as well as the residual. The share of
+1000 calibrations with drawn feed-through and detector errors that meet -30 dB, and the worst
+draw, are given at each corner in the results table.
 
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
@@ -617,4 +624,4 @@ prints. The generator's LF peak lies at 716.8 MHz rather than near 500 MHz and i
 to 15.3 dB, after three attempts recorded in the design notes. The comparator's offset sigma is
 2.07 mV at fast against 1 mV, the comparator's offset is not cancelled, the mixer's tail leaves
 saturation at the lobe peak at slow, and in 2 of 10 mismatch samples of the sweep the calibrated
-code is one LSB from the best code. Every row of the specification holds.
+code is one LSB from the best code. Every other row of the specification holds. At fast, a part whose comparator offset lies in the tail of its spread can calibrate above the -30 dB residual limit (failing).

@@ -110,9 +110,9 @@ You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Veri
 | vdd, vss | supply | 1.2 V RF and analog supply and ground (1.08 to 1.32 V) |
 | vddd | supply | 1.2 V supply of the comparator, the DAC drivers and the logic |
 | clk | input | 500 MHz reference clock for a 500 Mpulse/s burst |
-| data | input | Bit to send, latched on the rising clock edge. 1 gives a positive first lobe |
+| data | input | Bit to send, latched on the rising clock edge. 1 gives a positive first lobe. data and tx_en change after a rising clk edge: min 0.2 ns, typ 0.3 ns, max 0.8 ns. A data edge at the rising clock edge itself can latch the wrong bit |
 | rst_n | input | Power-up reset, active low. It must stay low for at least 1 us after the supplies are valid and clk is running, so that the bias reference has settled before calibration. Its release starts calibration |
-| tx_en | input | Burst enable, sampled on rising clock edges like data. The first bit is the one latched on the fourth rising edge after tx_en is seen high, and the last bit is the one latched on the last rising edge with tx_en high |
+| tx_en | input | Burst enable, sampled on rising clock edges like data. The first bit is the one latched on the fourth rising edge after tx_en is seen high, and the last bit is the one latched on the last rising edge with tx_en high. If tx_en is raised again within two clock cycles after it was seen low, while the VCO and the mixer are still on, or is already high when ready rises, the generator is not held idle, and the first bit is the one latched on the first rising edge with tx_en high. |
 | pw[1:0] | input, static | Pulse width. Code 10 is the design point |
 | vtune | input, analog | VCO tuning voltage, 0.1 to 1.1 V |
 | ind_p, ind_n | analog | Tank inductor terminals, also the LO |
