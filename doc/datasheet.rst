@@ -8,13 +8,13 @@ the LO onto a 5 GHz WLAN channel, and the null spares a co-located WLAN receiver
 power-up the macro cancels its own LO feed-through, which would otherwise fill the null, with a
 sign detector, a 5-bit trim DAC and a SAR.
 
-Features (transistors with the extracted mixer and DAC, from the clean-clone CI run of commit 77d14a5):
+Features (transistors with the extracted mixer and DAC, from the clean-clone CI run of commit fecc9d3):
 
-* null depth of 23.3 dB or more at the LO frequency at every corner (22.9 dB in 10 mismatch samples at tt)
-* LO feed-through calibrated at power-up in 68 ns at most, with no external trim, to -46.8 dB or less at every corner (-37.5 dB in 10 mismatch samples at tt)
+* null depth of 25.1 dB or more at the LO frequency at every corner (21.6 dB in 10 mismatch samples at tt)
+* LO feed-through calibrated at power-up in 68 ns at most, with no external trim, to -48.7 dB or less at every corner (-37.8 dB in 10 mismatch samples at tt)
 * 5.2 to 5.4 GHz LO over every corner with one tuning voltage
 * VCO wake within 1 dB in 2.5 ns over the tuning range, so the radio is off between bursts
-* 8 mW at 500 Mpulse/s (16 pJ a pulse)
+* 377 mVpp or more at the antenna at every corner, 8.5 mW at 500 Mpulse/s (17 pJ a pulse)
 
 Block diagram
 -------------
@@ -212,7 +212,7 @@ Sending a burst
 
 Choosing the channel
    The null sits at the LO frequency, which vtune sets (see the tuning curve below). Channel 60
-   (5.300 GHz) needs about 0.69 V at typical, 0.49 V at slow and 0.93 V at fast, so vtune must
+   (5.300 GHz) needs about 0.69 V at typical, 0.49 V at slow and 0.92 V at fast, so vtune must
    come from a frequency loop or a per-part setting. The null depth below is the highest level
    within 10 MHz of the LO, so the LO must be held within a few MHz of the channel.
 
@@ -225,7 +225,7 @@ Characteristics
 
 .. results begin: written by doc/write_results.py
 
-From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict OPEN, on AMD EPYC, 8 cores (30.0 minutes of checks; 15 of the run's sources checked against the commit).
+From ``signoff run signoff/anknotchpulse.toml`` at commit fecc9d302119, verdict OPEN, on AMD EPYC, 8 cores (30.6 minutes of checks; 16 of the run's sources checked against the commit).
 
 .. list-table::
    :header-rows: 1
@@ -250,38 +250,38 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Null depth over f_LO +-10 MHz after calibration, transistors with the extracted mixer and trim DAC (dB)
      - at least 15
-     - 28.64
-     - 23.3
-     - 26.38
+     - 28.76
+     - 25.12
+     - 26.73
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Null depth of 20 dB after extraction (stretch) (dB)
      - at least 20 (stretch)
-     - 28.64
-     - 23.3
-     - 26.38
+     - 28.76
+     - 25.12
+     - 26.73
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Residual LO at the load after calibration, relative to the pulse peak, extracted mixer and trim DAC (dB)
      - at most -30
-     - -47.97
-     - -51.47
-     - -46.77
+     - -49.65
+     - -52.97
+     - -48.78
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Residual LO after calibration in every sample of a fixed-seed mismatch run (dB)
      - at most -30
-     - -37.45 worst of 10 samples
+     - -37.82 worst of 10 samples
      - 
      - 
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Residual LO before calibration, at mid-code (reported) (dB)
      - reported (stretch)
-     - -40.14
-     - -42.84
-     - -39.28
+     - -41.61
+     - -44.42
+     - -40.54
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Time from enable until the VCO amplitude stays within 1 dB of its final value (ns)
      - at most 5
      - 1.157
-     - 2.453
+     - 2.455
      - 1.399
      - extracted anp_mixer and anp_trimdac, other blocks schematic, wake bench
    * - Lowest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz)
@@ -310,27 +310,27 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - schematic, tuning bench
    * - Peak-to-peak differential pulse voltage at the 100 ohm antenna load (mV)
      - at least 250
-     - 334.6
-     - 362.4
-     - 280.4
+     - 448.4
+     - 448.8
+     - 377.7
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Average supply power during a 500 Mpulse/s burst (mW)
      - at most 20
-     - 7.929
+     - 8.488
      - 
      - 
      - extracted anp_mixer and anp_trimdac, other blocks schematic, tx bench
    * - Difference between the model's and the transistors' null depth at the calibrated code (dB)
      - at most 3
-     - 1.217
+     - 0.09168
      - 
      - 
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Model: residual LO line in the long pseudo-random train PSD, relative to the PSD peak (reported) (dB)
      - reported (stretch)
-     - -45.14
-     - -61.4
-     - -46.8
+     - -47.04
+     - -63.45
+     - -48.34
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Calibrated code against the best code of an exhaustive sweep (stretch) (LSB)
      - at most 1 (stretch)
@@ -352,9 +352,9 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - extracted anp_mixer, other blocks schematic, ota_loop bench
    * - Self-biased reference within 5% of its final current after a supply ramp (us)
      - at most 1
-     - 0.04945
-     - 0.0343
-     - 0.06167
+     - 0.04908
+     - 0.03417
+     - 0.06069
      - schematic, bias_start bench
    * - Calibration cases run by the self-checking logic bench around the model (cases)
      - at least 32
@@ -392,6 +392,12 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - 
      - 
      - routed netlist of anp_cal, logic_flow bench
+   * - Generator pulses with the polarity of their bit, of 8 sent, worst of the starts from each stored state of its latches (bits)
+     - at least 8
+     - 8
+     - 8
+     - 8
+     - extracted anp_mixer, other blocks schematic, startup bench
    * - Failed checks of the logic bench's cases on the corner's measured detector (cases)
      - at most 0
      - 0
@@ -412,27 +418,27 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - extracted anp_mixer, other blocks schematic, pulsegen bench
    * - Worst null depth of the generator's pulses times an ideal 5.3 GHz LO, neighbours' tails included (dB)
      - at least 22
-     - 31.49
-     - 28.47
-     - 27.85
+     - 31.11
+     - 28.06
+     - 27.83
      - extracted anp_mixer, other blocks schematic, pulsegen bench
    * - Phase margin of the shared bias reference loop with its outputs loaded (deg)
      - at least 60
-     - 78.38
-     - 71.32
-     - 77.83
+     - 77
+     - 71.26
+     - 75.94
      - schematic, bias_loop bench
    * - LF spectral peak of the generator's pulses (median of the burst) (MHz)
      - 425 to 575
-     - 716.8
+     - 708.5
      - 
      - 
      - extracted anp_mixer, other blocks schematic, pulsegen bench
    * - How far the LF spectrum stays under its peak above four times the peak frequency, worst pulse (dB)
      - at least 25
-     - 14.5
-     - 15.29
-     - 13.75
+     - 14.84
+     - 15.56
+     - 14.07
      - extracted anp_mixer, other blocks schematic, pulsegen bench
    * - Hold difference over an in-phase tone at the primary, 4 ns after the hold connects (V/V)
      - at least 0.3
@@ -478,15 +484,15 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - routed netlist of anp_cal, logic_flow bench
    * - Model: tone at f_LO with the generator idle, over the pulse peak (dB)
      - reported
-     - -49.95
-     - -51.69
-     - -48.27
+     - -51.79
+     - -53.23
+     - -49.63
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Model: bit-independent part of the tone at f_LO, over the pulse peak (dB)
      - reported
-     - -52.53
-     - -49.28
-     - -62.94
+     - -54.55
+     - -50.9
+     - -65.57
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Model: calibrations within -30 dB, 1000 draws of this corner's spreads (%)
      - reported
@@ -496,9 +502,9 @@ From ``signoff run signoff/anknotchpulse.toml`` at commit 77d14a5508ef, verdict 
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Model: worst residual of the 1000 draws (dB)
      - reported
-     - -35
-     - -40.3
-     - -30.36
+     - -37.93
+     - -41.66
+     - -33.64
      - model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic), model bench
    * - Logic cases off the nearest code with this corner's measured detector (cases)
      - reported
@@ -534,8 +540,8 @@ datasheet_plots.py, benches/post/tx_post.py and benches/post/model_post.py).
 .. figure:: model_lo_tone_tt.png
 
    Spectrum of a pseudo-random train of 1024 pulses (512 of each bit) from the model at tt,
-   within 20 MHz of f_LO, with the tone at f_LO and its two parts marked. Model bench at tt
-   (``signoff sim signoff/anknotchpulse.toml model --corner tt --samples 0``) on this tree.
+   within 20 MHz of f_LO, with the tone at f_LO and its two parts marked. Model bench at tt of
+   the sign-off run.
 
 .. figure:: monocycle.png
 
@@ -601,12 +607,12 @@ four pulses, and compares the two on the tx bench's single-period spectrum. It t
 pseudo-random train of 1024 pulses through the model for its PSD, and calibrates 1000 times with
 drawn feed-through and detector errors.
 
-At tt the model's null is 28.9 dB against 28.2 dB on the transistors (0.76 dB apart, at most
-3 dB allowed), 2.78 dB apart at slow and 0.28 dB at fast. The LO line of the long train is
--15.1, -35.9 and -14.7 dB under the PSD peak at tt, slow and fast (2 MHz resolution). It holds
-the part of each pulse that does not change sign with the bit as well as the residual. The share of
-1000 calibrations with drawn feed-through and detector errors that meet -30 dB, and the worst
-draw, are given at each corner in the results table.
+At tt the model's null is 28.47 dB against 28.38 dB on the transistors (0.09 dB apart, at most
+3 dB allowed), 1.42 dB apart at slow and 1.06 dB at fast. The LO line of the long train is
+-47.0, -63.5 and -48.3 dB under the PSD peak at tt, slow and fast. It holds the part of each
+pulse that does not change sign with the bit as well as the residual. The share of 1000
+calibrations with drawn feed-through and detector errors that meet -30 dB, and the worst draw,
+are given at each corner in the results table.
 
 Noise
    ngspice has no periodic noise analysis and its devices are silent in transient, so both noise
@@ -620,8 +626,8 @@ Open items
 ----------
 
 The rows and findings still open are listed, with their reasons, in signoff/pending, which CI
-prints. The generator's LF peak lies at 716.8 MHz rather than near 500 MHz and its sidelobe is 13.8
-to 15.3 dB, after three attempts recorded in the design notes. The comparator's offset sigma is
+prints. The generator's LF peak lies at 708.5 MHz rather than near 500 MHz and its sidelobe is 14.1
+to 15.6 dB, after three attempts recorded in the design notes. The comparator's offset sigma is
 2.07 mV at fast against 1 mV, the comparator's offset is not cancelled, the mixer's tail leaves
-saturation at the lobe peak at slow, and in 2 of 10 mismatch samples of the sweep the calibrated
-code is one LSB from the best code. Every other row of the specification holds. At fast, a part whose comparator offset lies in the tail of its spread can calibrate above the -30 dB residual limit (failing).
+saturation at the lobe peak at slow, and a mismatch sample's calibrated code can lie one LSB from
+the best code. Every other row of the specification holds. At fast, a part whose comparator offset lies in the tail of its spread can calibrate above the -30 dB residual limit (failing).

@@ -38,7 +38,8 @@ Generator timing
 Generator lobe balance
    The b prompt inverter is made larger on purpose (6 um/12 um): every ps it gains moves 2 ps from
    lobe 1 to lobe 2, which cancels the remaining skew of the AOI gates. The balance still rests on
-   matched gate delays, so the worst window net area is 2.56 % at slow against the 2 % target.
+   matched gate delays, so the worst window net area is 3.17 % at slow against the 2 % target
+   (pulsegen bench of the clean-clone CI run of commit fecc9d3).
 
 Mixer and VCO tail enables
    Both blocks mirror their 20 uA bias input up to a 100 uA internal diode before the tail
@@ -743,7 +744,8 @@ Generator reset pulse too weak
 
 Swing short with fast transistors and worst-case passives
    With ff MOS and wcs passives at 85 C and 1.32 V the burst's swing at the antenna was 230.7 mVpp
-   against the specification's 250 (tx bench, crossings below), while the fast corner gave 280.4. The shared reference is an rppd-referenced Vgs over R, so
+   against the specification's 250, and 200.8 mVpp at 1.08 V (tx bench, crossings below), while
+   the fast corner gave 280.4. The shared reference is an rppd-referenced Vgs over R, so
    it falls to 0.69 times its typical value there (13.7 against 19.8 uA, bias_start bench), and
    the lobe, the tails and the LO fall with it, while the 200 ohm rppd degeneration rises. The
    swing_fast_wcs row of signoff/anp_crossings.toml (the tx bench's channel search with the
@@ -2237,3 +2239,12 @@ mismatch-sweep`` (132 ns) took 1313 to 1668 s of CPU, and the calibration alone 
 800 s. One cal_sweep run at typical (120 ns) took 1428 s, about 1.1 tx runs on the same host.
 Eight tx runs in parallel on this host with other work took more than 30 minutes each, so the tx
 and cal_sweep benches allow 60.
+
+Run times of commit fecc9d3
+   The clean-clone ``.ci/run`` of commit fecc9d3 with an empty HOME took 2068 s of wall time on
+   8 cores of an AMD EPYC. Its ``signoff run`` commands took 13108 s user and 64 s system for
+   signoff/anknotchpulse.toml (1838 s of wall time), 210 s for signoff/anp_crossings.toml, 41 s
+   for signoff/anp_mixer.toml and 187 s for signoff/anp_trimdac.toml, 226.8 CPU-minutes in all
+   against the budget of 200, which the pending list records. The build and the tests were not
+   timed. Inside that run the tx bench at tt took 8.0 CPU-minutes (search and transmitter run,
+   from its command log).

@@ -15,47 +15,48 @@ anknotchpulse is a duty-cycled impulse-radio UWB BPSK transmitter macro on IHP S
 
 ## Results
 
-The datasheet is doc/datasheet.rst. The table below is written by `doc/write_results.py` from the `signoff run` that `.ci/run` made on a clean clone of commit 77d14a5 with an empty HOME, on 8 cores of an AMD EPYC at 2.45 GHz (32.6 minutes of wall time, 222 CPU-minutes for the whole `.ci/run`). It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench that uses them simulates their extracted netlists (capacitance only). The other blocks are schematics, and the Netlist column names the kind of each row. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner. The three rows marked fail (generator_peak, generator_sidelobe and comparator_offset_corners) are on the pending list, so the verdict is SIGNOFF OPEN.
+The datasheet is doc/datasheet.rst. The table below is written by `doc/write_results.py` from the `signoff run` that `.ci/run` made on a clean clone of commit fecc9d3 with an empty HOME, on 8 cores of an AMD EPYC (34.5 minutes of wall time for the whole `.ci/run`, 227 CPU-minutes for its four `signoff run` commands). It simulates each bench at the three corners of the specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V and -20 C, fast at ff, 1.32 V and 85 C). The mixer and the trim DAC are drawn, and every bench that uses them simulates their extracted netlists (capacitance only). The other blocks are schematics, and the Netlist column names the kind of each row. The tx bench is the whole transmitter: every analog block as transistors and the SAR in d_cosim, calibrating itself and then sending an 8-bit burst after a wake from off, with its LO placed on channel 60 (5.300 GHz) by a vtune search at each corner. The three rows marked fail (generator_peak, generator_sidelobe and comparator_offset_corners) are on the pending list, so the verdict is SIGNOFF OPEN.
 
 <!-- results begin: written by doc/write_results.py -->
 
-From `signoff run signoff/anknotchpulse.toml` at commit 77d14a5508ef, verdict OPEN, on AMD EPYC, 8 cores (30.0 minutes of checks; 15 of the run's sources checked against the commit).
+From `signoff run signoff/anknotchpulse.toml` at commit fecc9d302119, verdict OPEN, on AMD EPYC, 8 cores (30.6 minutes of checks; 16 of the run's sources checked against the commit).
 
 | Figure | Limit | tt | slow | fast | Status | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
 | Main function on transistors at typical: pulses of the right polarity, of 8 sent (bits) | at least 8 | 8 |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
 | Main function on transistors at every corner: pulses of the right polarity, of 8 sent (bits) | at least 8 | 8 | 8 | 8 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Null depth over f_LO +-10 MHz after calibration, transistors with the extracted mixer and trim DAC (dB) | at least 15 | 28.64 | 23.3 | 26.38 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Null depth of 20 dB after extraction (stretch) (dB) | at least 20 (stretch) | 28.64 | 23.3 | 26.38 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Residual LO at the load after calibration, relative to the pulse peak, extracted mixer and trim DAC (dB) | at most -30 | -47.97 | -51.47 | -46.77 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Residual LO after calibration in every sample of a fixed-seed mismatch run (dB) | at most -30 | -37.45 worst of 10 samples |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Residual LO before calibration, at mid-code (reported) (dB) | reported (stretch) | -40.14 | -42.84 | -39.28 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Time from enable until the VCO amplitude stays within 1 dB of its final value (ns) | at most 5 | 1.157 | 2.453 | 1.399 | pass | wake | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Null depth over f_LO +-10 MHz after calibration, transistors with the extracted mixer and trim DAC (dB) | at least 15 | 28.76 | 25.12 | 26.73 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Null depth of 20 dB after extraction (stretch) (dB) | at least 20 (stretch) | 28.76 | 25.12 | 26.73 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO at the load after calibration, relative to the pulse peak, extracted mixer and trim DAC (dB) | at most -30 | -49.65 | -52.97 | -48.78 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO after calibration in every sample of a fixed-seed mismatch run (dB) | at most -30 | -37.82 worst of 10 samples |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Residual LO before calibration, at mid-code (reported) (dB) | reported (stretch) | -41.61 | -44.42 | -40.54 | stretch | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Time from enable until the VCO amplitude stays within 1 dB of its final value (ns) | at most 5 | 1.157 | 2.455 | 1.399 | pass | wake | extracted anp_mixer and anp_trimdac, other blocks schematic |
 | Lowest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz) | at most 5 | 4.73 |  |  | pass | tuning | schematic |
 | Highest VCO frequency over the 0.1 to 1.1 V tuning voltage, at typical (GHz) | at least 5.6 | 5.772 |  |  | pass | tuning | schematic |
 | Lowest VCO frequency over the tuning voltage, at every corner (GHz) | at most 5.2 | 4.73 | 4.827 | 4.632 | pass | tuning | schematic |
 | Highest VCO frequency over the tuning voltage, at every corner (GHz) | at least 5.4 | 5.772 | 5.914 | 5.56 | pass | tuning | schematic |
-| Peak-to-peak differential pulse voltage at the 100 ohm antenna load (mV) | at least 250 | 334.6 | 362.4 | 280.4 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Average supply power during a 500 Mpulse/s burst (mW) | at most 20 | 7.929 |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
-| Difference between the model's and the transistors' null depth at the calibrated code (dB) | at most 3 | 1.217 |  |  | pass | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
-| Model: residual LO line in the long pseudo-random train PSD, relative to the PSD peak (reported) (dB) | reported (stretch) | -45.14 | -61.4 | -46.8 | stretch | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Peak-to-peak differential pulse voltage at the 100 ohm antenna load (mV) | at least 250 | 448.4 | 448.8 | 377.7 | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Average supply power during a 500 Mpulse/s burst (mW) | at most 20 | 8.488 |  |  | pass | tx | extracted anp_mixer and anp_trimdac, other blocks schematic |
+| Difference between the model's and the transistors' null depth at the calibrated code (dB) | at most 3 | 0.09168 |  |  | pass | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: residual LO line in the long pseudo-random train PSD, relative to the PSD peak (reported) (dB) | reported (stretch) | -47.04 | -63.45 | -48.34 | stretch | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Calibrated code against the best code of an exhaustive sweep (stretch) (LSB) | at most 1 (stretch) | 0 | 0 | 0 | stretch | cal_sweep | extracted anp_mixer and anp_trimdac, other blocks schematic |
 | StrongARM input offset sigma before any trim (mV) | at most 1 | 0.9249, sigma of 30 samples |  |  | pass | offset | schematic |
 | Phase margin of each unity-gain OTA with its load (deg) | at least 60 | 103.3 | 134.6 | 100.6 | pass | ota_loop | extracted anp_mixer, other blocks schematic |
-| Self-biased reference within 5% of its final current after a supply ramp (us) | at most 1 | 0.04945 | 0.0343 | 0.06167 | pass | bias_start | schematic |
+| Self-biased reference within 5% of its final current after a supply ramp (us) | at most 1 | 0.04908 | 0.03417 | 0.06069 | pass | bias_start | schematic |
 | Calibration cases run by the self-checking logic bench around the model (cases) | at least 32 | 131 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
 | Failed checks in the self-checking logic bench (cases) | at most 0 | 0 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
 | Outputs unknown after reset in Icarus (outputs) | at most 0 | 0 |  |  | pass | logic_bench | RTL of anp_cal with the detector model |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate (ns) | at least 0 | 0.108 |  |  | pass | logic_flow | routed netlist of anp_cal |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate (ns) | at least 0 | 0.0756 |  |  | pass | logic_flow | routed netlist of anp_cal |
 | Routing and design-rule violations of the routed logic (violations) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
+| Generator pulses with the polarity of their bit, of 8 sent, worst of the starts from each stored state of its latches (bits) | at least 8 | 8 | 8 | 8 | pass | startup | extracted anp_mixer, other blocks schematic |
 | Failed checks of the logic bench's cases on the corner's measured detector (cases) | at most 0 | 0 | 0 | 0 | pass | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Logic bench cases ending off the nearest code on the corner's measured detector (reported) (cases) | reported (stretch) | 0 | 1 | 0 | stretch | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Generator pulses with the polarity of their bit, of 8 sent (bits) | at least 8 | 8 | 8 | 8 | pass | pulsegen | extracted anp_mixer, other blocks schematic |
-| Worst null depth of the generator's pulses times an ideal 5.3 GHz LO, neighbours' tails included (dB) | at least 22 | 31.49 | 28.47 | 27.85 | pass | pulsegen | extracted anp_mixer, other blocks schematic |
-| Phase margin of the shared bias reference loop with its outputs loaded (deg) | at least 60 | 78.38 | 71.32 | 77.83 | pass | bias_loop | schematic |
-| LF spectral peak of the generator's pulses (median of the burst) (MHz) | 425 to 575 | 716.8 |  |  | fail | pulsegen | extracted anp_mixer, other blocks schematic |
-| How far the LF spectrum stays under its peak above four times the peak frequency, worst pulse (dB) | at least 25 | 14.5 | 15.29 | 13.75 | fail | pulsegen | extracted anp_mixer, other blocks schematic |
+| Worst null depth of the generator's pulses times an ideal 5.3 GHz LO, neighbours' tails included (dB) | at least 22 | 31.11 | 28.06 | 27.83 | pass | pulsegen | extracted anp_mixer, other blocks schematic |
+| Phase margin of the shared bias reference loop with its outputs loaded (deg) | at least 60 | 77 | 71.26 | 75.94 | pass | bias_loop | schematic |
+| LF spectral peak of the generator's pulses (median of the burst) (MHz) | 425 to 575 | 708.5 |  |  | fail | pulsegen | extracted anp_mixer, other blocks schematic |
+| How far the LF spectrum stays under its peak above four times the peak frequency, worst pulse (dB) | at least 25 | 14.84 | 15.56 | 14.07 | fail | pulsegen | extracted anp_mixer, other blocks schematic |
 | Hold difference over an in-phase tone at the primary, 4 ns after the hold connects (V/V) | at least 0.3 | 0.5837 | 0.5542 | 0.4255 | pass | detector | schematic |
 | Share of one step's held difference still on the hold at the next step's comparison (5 % of the step before the last one is under 0.1 LSB) (%) | at most 5 | 0.00346 | 3.824 | 0.000236 | pass | detector | schematic |
 | Comparator decision with the tone's sign, taken within the 2 ns comparison cycle (decisions) | at least 1 | 1 | 1 | 1 | pass | detector | schematic |
@@ -63,16 +64,16 @@ From `signoff run signoff/anknotchpulse.toml` at commit 77d14a5508ef, verdict OP
 | Outputs of the routed logic that a decode of several flops could glitch (outputs) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
 | Failed checks of the logic bench run on the routed netlist (checks) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
 | Outputs of the routed netlist unknown after reset in Icarus (outputs) | at most 0 | 0 |  |  | pass | logic_flow | routed netlist of anp_cal |
-| Model: tone at f_LO with the generator idle, over the pulse peak (dB) | reported | -49.95 | -51.69 | -48.27 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
-| Model: bit-independent part of the tone at f_LO, over the pulse peak (dB) | reported | -52.53 | -49.28 | -62.94 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: tone at f_LO with the generator idle, over the pulse peak (dB) | reported | -51.79 | -53.23 | -49.63 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: bit-independent part of the tone at f_LO, over the pulse peak (dB) | reported | -54.55 | -50.9 | -65.57 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Model: calibrations within -30 dB, 1000 draws of this corner's spreads (%) | reported | 100 | 100 | 100 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
-| Model: worst residual of the 1000 draws (dB) | reported | -35 | -40.3 | -30.36 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
+| Model: worst residual of the 1000 draws (dB) | reported | -37.93 | -41.66 | -33.64 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Logic cases off the nearest code with this corner's measured detector (cases) | reported | 0 | 1 | 0 | reported | model | model, checked against transistors (extracted anp_mixer and anp_trimdac, other blocks schematic) |
 | Logic cases off the nearest code, detector within the design's range (cases) | reported | 1 |  |  | reported | logic_bench | RTL of anp_cal with the detector model |
 
 <!-- results end -->
 
-The residual LO is the peak amplitude of the load voltage with the generator idle, relative to the pulse's peak, as the specification defines it. The tx bench prints its tones at f_LO and 2f_LO beside it as diagnostics (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml in the same `.ci/run`). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
+The residual LO is the peak amplitude of the load voltage with the generator idle, relative to the pulse's peak, as the specification defines it. The tx bench prints its tones at f_LO and 2f_LO beside it as diagnostics (see the design notes). Both drawn cells pass the kit's KLayout DRC with no error and match their schematics in LVS (SIGNOFF PASS for signoff/anp_mixer.toml and signoff/anp_trimdac.toml in the same `.ci/run`). signoff/anp_crossings.toml holds the swing at the weakest crossing of the specification's ranges, fast transistors with worst-case passives at 85 C and both ends of the supply, where the whole analog core runs the tx bench's channel search and its pulses after the wake are measured (row swing_fast_wcs: 327.4 mVpp at 1.32 V and 277.2 mVpp at 1.08 V, SIGNOFF PASS in the same `.ci/run`). The rows that are not met yet, and the parts not built yet, are listed in [signoff/pending](signoff/pending), which CI prints.
 
 ![Burst and single-period spectrum at tt](doc/tx_burst_tt.png)
 
@@ -101,7 +102,7 @@ You need ngspice 45 with d_cosim, xschem, Magic, the klayout Python module, Veri
 | `make datasheet-runs`, `make datasheet-plots` | Run the VCO's tuning curve at the three corners, then draw the datasheet's curves from those runs and from a `signoff run` of the transmitter (`SIGNOFF_RUN`, default `build/signoff/anknotchpulse/spec`, and `CAL_SAMPLE=label=run folder` for a mismatch sample) |
 | `make model-plots` | Runs the model bench at typical (about 5.5 CPU-minutes on a 2.45 GHz host) and draws the long train's spectrum around f_LO into `doc/model_lo_tone_tt.png` |
 
-`make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
+`make review` runs the design review's sampler-loading and sensing-angle runs at typical, `make review-corners` the mixer headroom check at the three corners and a 10-sample mismatch tx run at fast, and `make crossings` each block's shortest bench at the crossings of the specification's ranges. `signoff sim benches/review/crossings.toml tx --corner NAME` runs the whole transmitter at one of the crossings of passives against transistors listed there, as recorded in the design notes. `make mismatch-sweep` calibrates and then sweeps all 32 trim codes in each of the 10 mismatch samples at typical, and writes `build/mismatch_sweep/table.md` (about 25 CPU-minutes a sample on a 2.0 GHz host, three samples at a time). It is not part of CI, and its results are recorded in the design notes. `bash .ci/run` does what CI does: build, test, `signoff run` on every configuration, and print the pending list.
 
 ### Ports of anp_tx
 
