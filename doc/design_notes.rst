@@ -47,13 +47,14 @@ Mixer and VCO tail enables
    enable edge. This costs about 0.1 mA in each block.
 
 Mixer degeneration and the DAC's reference
-   The degeneration resistor is 80 ohm (rppd, 4 um by 1.04 um), and anp_bias gives the trim DAC
-   1.85 times the 20 uA of its other outputs. The tails then limit the pulse current at the
+   The degeneration resistor is 85 ohm at tt (rppd, 4 um by 1.04 um, against 186 ohm at 2.6 um,
+   from an operating point of the kit's rppd alone), and anp_bias gives the trim DAC 1.85 times
+   the 20 uA of its other outputs. The tails then limit the pulse current at the
    weakest corners, where fast transistors with worst-case passives at 85 C leave the shared
    reference at 0.69 times its typical value and every factor of the pulse falls with it (see the
    design failures). The DAC's larger reference keeps the trim step's ratio to the pulse. Half an
    LSB over the mixer bench's swing is -50.81, -50.24 and -50.86 dB at tt, slow and fast, against
-   -50.53, -50.22 and -50.44 dB with 200 ohm and equal references (mixer and mixer_quadrature
+   -50.53, -50.22 and -50.44 dB with 186 ohm and equal references (mixer and mixer_quadrature
    benches of signoff/anp_mixer.toml, extracted). A tail with the whole DAC current on it stays
    within the 2.4 mA that the mixer's lines are sized for (see the current density below).
 
@@ -747,17 +748,17 @@ Swing short with fast transistors and worst-case passives
    against the specification's 250, and 200.8 mVpp at 1.08 V (tx bench, crossings below), while
    the fast corner gave 280.4. The shared reference is an rppd-referenced Vgs over R, so
    it falls to 0.69 times its typical value there (13.7 against 19.8 uA, bias_start bench), and
-   the lobe, the tails and the LO fall with it, while the 200 ohm rppd degeneration rises. The
+   the lobe, the tails and the LO fall with it, while the 186 ohm rppd degeneration rises. The
    swing_fast_wcs row of signoff/anp_crossings.toml (the tx bench's channel search with the
    generator sending alternate bits at mid-code, swing_post.py) gave 236.9 mVpp at 1.32 V on
    that design. Raising the tails and the DAC 1.25 or 1.5 times alone gave 248.6 and
-   263.1 mVpp, because the degeneration set most of the pulse current. 160 ohm with 1.25 times
+   263.1 mVpp, because the degeneration set most of the pulse current. 152 ohm with 1.25 times
    the tails reached 268.8 mVpp, and 120 ohm with the mixer's reference at 0.84 and the DAC's
    at 1.4 times 278.9 mVpp at 1.32 V, but the tx bench at 1.08 V and 85 C still gave 231.2 mVpp,
    where the lobe (508 against 632 mVpp at tt) and the LO (1027 against 1371 mVpp) had fallen
    too. Pulls of 240 uA for larger lobes gave 274.2 mVpp there, but left the hold OTA's loop with
    no unity-gain crossing at slow, since the push source runs out of headroom, and were not kept.
-   The design kept has 80 ohm of degeneration with equal tail references and the DAC at 1.85
+   The design kept has 85 ohm of degeneration with equal tail references and the DAC at 1.85
    times, so the tails limit the pulse at the weak corners. swing_fast_wcs gives 327.4 and
    277.2 mVpp at 1.32 and 1.08 V. Its margin is smallest at 1.08 V and 85 C.
 

@@ -550,5 +550,5 @@ Review of the true-figures landing
    * - T16
      - Swing 230.7 mVpp with fast transistors and worst-case passives at 1.32 V and 85 C.
      - misses the specification
-     - 80 ohm degeneration, DAC reference 1.85 times.
+     - 85 ohm degeneration, DAC reference 1.85 times.
      - swing_fast_wcs row: 327.4 and 277.2 mVpp at 1.32 and 1.08 V.

@@ -123,4 +123,4 @@ C {lab_pin.sym} 2320 370 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 400 0 0 {name=l68 lab=pgate}
 C {lab_pin.sym} 2320 430 0 0 {name=l69 lab=ib_dac}
 C {lab_pin.sym} 2320 400 0 0 {name=l70 lab=vdd}
-T {37 uA output, 1.85 times M3: keeps the trim step's ratio to the pulse with the 80 ohm degeneration} 2260 450 0 0 0.15 0.15 {}
+T {37 uA output, 1.85 times M3: keeps the trim step's ratio to the pulse with the 85 ohm degeneration} 2260 450 0 0 0.15 0.15 {}

@@ -116,7 +116,7 @@ N 1240 -270 1190 -270 {lab=lf_n}
 N 1150 -240 1150 -70 {lab=tail_b}
 N 1150 -120 1300 -120 {lab=tail_b}
 C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=RDEG w=4u l=1.04u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {80 ohm: the tails, not the resistor,
+T {85 ohm: the tails, not the resistor,
 limit the pulse current at weak corners} 1020 -200 0 0 0.15 0.15 {}
 N 850 -210 1000 -210 {lab=tail_a}
 N 1000 -150 1150 -150 {lab=tail_b}
